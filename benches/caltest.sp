@@ -49,7 +49,7 @@ ctrim5  trim5    0 10f
 cdone   cal_done 0 10f
 
 .control
-save v(half) v(cal_done) v(comp_clk) v(code) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(half) v(cal_done) v(comp_clk) v(cal_mode) v(amp_rst) v(code) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 1n 62u 0 10n
 
 * cal_done from each release
@@ -78,9 +78,19 @@ foreach pin trim0 trim1 trim2 trim3 trim4 trim5
   let moves = moves + mean(abs(level[1,count-1] - level[0,count-2]) * held[1,count-1]) * (count - 1)
 end
 
+* parked while reset is held, released after calibration
+meas tran mode_first find v(cal_mode) at=0.5u
+meas tran amp_first find v(amp_rst) at=0.5u
+meas tran mode_second find v(cal_mode) at=33.5u
+meas tran amp_second find v(amp_rst) at=33.5u
+meas tran mode_after find v(cal_mode) at=32.9u
+let park_errors = (mode_first lt threshold) + (amp_first lt threshold) + (mode_second lt threshold)
+let park_errors = park_errors + (amp_second lt threshold) + (mode_after gt threshold)
+
 echo "done_same_us = $&done_same_us"
 echo "done_late_us = $&done_late_us"
 echo "decisions_same = $&decisions_same"
 echo "code_moves_after_done = $&moves"
+echo "park_errors = $&park_errors"
 .endc
 .end

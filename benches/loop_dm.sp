@@ -18,15 +18,23 @@ vinjn   loadn outn dc 0 ac 1 180
 iinjp   0 outp dc 0 ac 0
 iinjn   0 outn dc 0 ac 0 180
 
-* hold network, phi2 switch as its on-resistance
+* hold network with the phi2 switches held closed
 xcsp    inn  botp cap_cmim w=25.8u l=25.8u
 xcsn    inp  botn cap_cmim w=25.8u l=25.8u
-rswp    botp loadp 150
-rswn    botn loadn 150
+xs2p    loadp botp vdd 0 vdd 0 dhv_bootsw
+xs2n    loadn botn vdd 0 vdd 0 dhv_bootsw
 xcbp    botp 0 cparasitic c=40f
 xcbn    botn 0 cparasitic c=40f
 xcip    inp  0 cparasitic c=20f
 xcin    inn  0 cparasitic c=20f
+
+* Only switching charges the boost capacitors, so their DC level is given
+* through 1 Gohm at 0.82 vdd above the output, the boost that the bootsw
+* bench measures (0.81 to 0.85 vdd over the corners).
+bboostp boostp 0 v = v(loadp) + 0.82 * v(vdd)
+bboostn boostn 0 v = v(loadn) + 0.82 * v(vdd)
+rboostp boostp xs2p.boot 1g
+rboostn boostn xs2n.boot 1g
 cconvp  loadp 0 1p
 cconvn  loadn 0 1p
 

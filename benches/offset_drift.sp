@@ -1,6 +1,6 @@
-* Dhavek trim held across temperature
+* Dhavek trim held across temperature and supply
 * ----------------------------------------------------------------------------
-* offset_drift.sp   code found cold read hot, and the reverse
+* offset_drift.sp   trim code held across temperature and supply
 * ----------------------------------------------------------------------------
 .include spice/dhv_core.spice
 
@@ -9,6 +9,7 @@ vdd     vdd   0  {vdd}
 vocm    vocm  0  {vocm}
 iib     ib    0  {ibias}
 vhigh   high  0  {vdd}
+btemp   tdie  0  v = temper
 
 * trim pins, set by the search below
 vt0     t0    0  0
@@ -42,8 +43,10 @@ let bit0 = 0
 let offset = 0
 let drift = 0
 let worst_drift = 0
-let residual = vector(2)
-let codes = vector(2)
+let residual = vector(4)
+let codes = vector(4)
+let die = 0
+let supply = 0
 let pass = 0
 let level = 32
 let trial = 32
@@ -51,19 +54,34 @@ let point = 0
 
 op
 let high = v(high)
+let die = v(tdie)
 
-* ---- two passes -------------------------------------------------------------
-* Pass 0 searches at -40 C and reads at 125 C, pass 1 the reverse. Points 0-5
-* of a pass are the search's trials and point 6 reads the final code.
-dowhile pass lt 2
+* ---- four passes --------------------------------------------------------------
+* Pass 0 searches at -40 C and reads at 125 C, pass 1 the reverse, both at this
+* corner's supply. Passes 2 and 3 do the same with 1.08 and 1.32 V at this
+* corner's temperature. Points 0-5 are the search's trials, point 6 reads the
+* final code.
+dowhile pass lt 4
   let level = 32
   let trial = 32
   let point = 0
   dowhile point lt 7
-    if ((pass eq 0) & (point lt 6)) | ((pass eq 1) & (point eq 6))
-      option temp=-40
+    let searching = point lt 6
+    if pass lt 2
+      if (pass eq 0) eq searching
+        option temp=-40
+      else
+        option temp=125
+      end
     else
-      option temp=125
+      option temp=$&die
+      let supply = 1.32
+      if (pass eq 2) eq searching
+        let supply = 1.08
+      end
+      let high = supply
+      alter vdd dc = supply
+      alter vhigh dc = supply
     end
 
     let rest = level
@@ -113,16 +131,29 @@ if worst_drift gt 0.1
 end
 let cold_code = codes[0]
 let hot_code = codes[1]
+let low_code = codes[2]
+let high_code = codes[3]
 let cold_to_hot_mv = residual[0]
 let hot_to_cold_mv = residual[1]
+let low_to_high_mv = residual[2]
+let high_to_low_mv = residual[3]
 let held_mv = abs(cold_to_hot_mv)
 if abs(hot_to_cold_mv) gt held_mv
   let held_mv = abs(hot_to_cold_mv)
+end
+let supply_held_mv = abs(low_to_high_mv)
+if abs(high_to_low_mv) gt supply_held_mv
+  let supply_held_mv = abs(high_to_low_mv)
 end
 echo "cold_code = $&cold_code"
 echo "hot_code = $&hot_code"
 echo "cold_to_hot_mv = $&cold_to_hot_mv"
 echo "hot_to_cold_mv = $&hot_to_cold_mv"
 echo "held_mv = $&held_mv"
+echo "low_code = $&low_code"
+echo "high_code = $&high_code"
+echo "low_to_high_mv = $&low_to_high_mv"
+echo "high_to_low_mv = $&high_to_low_mv"
+echo "supply_held_mv = $&supply_held_mv"
 .endc
 .end

@@ -1,25 +1,42 @@
-* common-mode start-up from a supply ramp
+* Dhavek common-mode start-up from a supply ramp
 * ----------------------------------------------------------------------------
-* startup.sp   common-mode start-up of dhv_core in track
+* startup.sp   macro start-up under reset, clk low or following vdd
 * ----------------------------------------------------------------------------
-.include spice/dhv_core.spice
+.include spice/dhv_sh.spice
+.param clk_high=0
 
 * supply ramp and references
-vdd     vdd  0 pwl(0 0 {tramp} {vdd})
-vcm     vocm 0 {vocm}
-iib     ib   0 {ibias}
+vdd     vdd    0  pwl(0 0 {tramp} {vdd})
+vocm    vocm   0  {vocm}
+iib     ib     0  {ibias}
+vramp   ramp   0  {tramp}
 
-* amplifier at code 0, held in reset as in track
-xcore   inp inn outp outn a1 a2 vr1 vocm ib 0 0 0 0 0 0 vdd 0 dhv_core
-rsrcp   vocm inp 200
-rsrcn   vocm inn 200
-xrsto   outp outn vdd 0 vdd 0 dhv_tgate
-xrsta   a1 a2 vdd 0 vdd 0 dhv_tgate
-cloadp  outp 0 1.3p
-cloadn  outn 0 1.3p
+* reset held; clk low, or following the supply
+bclk    clks   0  v = {clk_high} * v(vdd)
+rclk    clks   clk 50
+breset  resets 0  v = v(vdd)
+rreset  resets reset 50
+vstart  cal_start 0 0
 
-.tran 10n {tramp + 10.5u}
-.meas tran first_cm_mv find par('500 * (v(a1) + v(a2)) - 1000 * v(vr1)') at={tramp + 10u}
-.meas tran output_cm_mv find par('500 * (v(outp) + v(outn)) - 1000 * v(vocm)') at={tramp + 10u}
-.meas tran err_mv param='max(abs(first_cm_mv), abs(output_cm_mv))'
+* inputs at vocm through the source resistance
+rinp    vocm   inp 200
+rinn    vocm   inn 200
+
+* macro and converter load
+xdut    inp inn outp outn vocm ib clk reset cal_start cal_done
++       trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 dhv_sh
+cloadp  outp   0  1p
+cloadn  outn   0  1p
+
+.control
+save v(ramp) v(vocm) v(outp) v(outn) v(xdut.xanalog.a1) v(xdut.xanalog.a2) v(xdut.xanalog.vr1)
+tran 10n 120u
+let read = v(ramp)[0] + 10u
+let first_error = 500 * (v(xdut.xanalog.a1) + v(xdut.xanalog.a2)) - 1000 * v(xdut.xanalog.vr1)
+let output_error = 500 * (v(outp) + v(outn)) - 1000 * v(vocm)
+meas tran first_mv find first_error at=$&read
+meas tran output_mv find output_error at=$&read
+let err_mv = max(abs(first_mv), abs(output_mv))
+echo "err_mv = $&err_mv"
+.endc
 .end

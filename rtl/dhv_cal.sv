@@ -57,14 +57,17 @@ module dhv_cal (
   // ---- search on N, most significant bit first -----------------------------
   assign n_kept = dec ? (n_code & ~trial_bit) : n_code;
 
+  // While reset is held the analog part is parked as in calibration, with
+  // the summing nodes at vocm and the amplifier shorted, whatever clk does.
+  // Both are released on a rising clk edge, which falls in track.
   always_ff @(posedge clk or posedge reset_sync)
     if (reset_sync) begin
       state     <= IDLE;
       count     <= '0;
       trial_bit <= '0;
       n_code    <= 6'd32;
-      cal_mode  <= 1'b0;
-      amp_rst   <= 1'b0;
+      cal_mode  <= 1'b1;
+      amp_rst   <= 1'b1;
       comp_clk  <= 1'b0;
       cal_done  <= 1'b0;
     end else begin
@@ -77,6 +80,9 @@ module dhv_cal (
             n_code    <= 6'b100000;
             cal_mode  <= 1'b1;
             amp_rst   <= 1'b1;
+          end else begin
+            cal_mode  <= 1'b0;
+            amp_rst   <= 1'b0;
           end
 
         AMP_RESET:
