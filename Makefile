@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 FUNCTION := build/signoff/dhavek.sim.function/spec/function/tt
 
-.PHONY: all netlists schematics sim check test signoff clean
+.PHONY: all netlists schematics sim check test signoff yield crossings clean
 
 all: netlists rtl
 
@@ -37,6 +37,13 @@ sim: all
 	python3 benches/held_spectrum.py $(FUNCTION)/function.dat --start 28.0e-6 \
 	    --plot doc/plots/function.png \
 	    --title "function bench, tt, commit $$(git rev-parse --short HEAD)"
+
+# ---- longer runs outside CI ---------------------------------------------------
+yield: all
+	signoff run yield/dhavek-yield.toml
+
+crossings: all
+	signoff run signoff/crossings/dhavek-crossings.toml
 
 # ---- checks -----------------------------------------------------------------
 test:
