@@ -55,6 +55,20 @@ rbiasp  sph biasp 1g
 rbiasn  snh biasn 1g
 
 .control
+* The hold network also has a dead state with the pair starved, so the
+* operating point is checked before any figure.
+op
+let cal_cm_mv = 1000 * ((v(outpc) + v(outnc)) / 2 - v(vocm))
+let hold_cm_mv = 1000 * ((v(outph) + v(outnh)) / 2 - v(vocm))
+let hold_first_mv = 1000 * ((v(a1h) + v(a2h)) / 2 - v(vr1h))
+echo "cal_output_cm_mv = $&cal_cm_mv"
+echo "hold_output_cm_mv = $&hold_cm_mv"
+echo "hold_first_cm_mv = $&hold_first_mv"
+if (abs(cal_cm_mv) gt 100) | (abs(hold_cm_mv) gt 100) | (abs(hold_first_mv) gt 100)
+  echo "operating point off its working state, no figures"
+  quit 1
+end
+
 ac dec 40 1k 1g
 let tvc = -v(brko_cal) / v(brkg_cal)
 let tvh = -v(brko_hold) / v(brkg_hold)

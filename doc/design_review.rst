@@ -116,3 +116,99 @@ the same cases as the findings above.
 | switches closed, inputs at vocm)          | ramp, a 31 mV error. The bench covers a supply ramp with clk high. A  |
 |                                           | ramp with clk low is not covered yet and is on the pending list.      |
 +-------------------------------------------+-----------------------------------------------------------------------+
+
+5 Faults at the low supply edge
+===============================
+
+The landed circuit was simulated at the corners named below. Every locked row had passed at five corners on the
+schematic, but the macro did not hold the right value at 1.08 V, slow, -40 C. The faults are listed in the
+following table.
+
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| id  | failing case                              | severity | fix                                           | covered by                                |
++=====+===========================================+==========+===============================================+===========================================+
+| F1  | dhv_tgate reads 17.4 kohm at 0.6 V and    | serious  | dhv_refsw: a boosted NMOS switch, its gate    | hold_memory at every corner and over ten  |
+|     | 33.4 kohm at 0.575 V at ss_cold. The      |          | lifted to vocm plus the boost, in parallel    | samples at ss_cold; refsw_resistance,     |
+|     | outputs are not reset in track, and a     |          | with the CMOS gate, for the phi1e and rst_o   | refsw_stress; function_sfdr_low_supply    |
+|     | +0.4 V sample held after -0.4 V reads     |          | switches (section 6)                          |                                           |
+|     | 14.3 mV low (settle, ss_cold). The        |          |                                               |                                           |
+|     | function bench gives 35.5 dB SFDR there   |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F2  | Both common-mode loops ring in the hold   | serious  | The common-mode loops redesigned together in  | pm_cm_first_stage and pm_cm_output as the |
+|     | network: output CM, Cs, input CM, tail    |          | the hold network (section 6 and the design    | worse of calibration and hold; hold_cm_   |
+|     | and a1/a2 form a positive path. Hold      |          | notes)                                        | error, hold_cm_overshoot                  |
+|     | margins 24 to 37 deg by the modulus       |          |                                               |                                           |
+|     | margin; a 20 mV vocm step overshoots 32   |          |                                               |                                           |
+|     | to 44 %                                   |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F3  | Output CM 7.06 to 21.10 mV over 20        | serious  | Output loop gain raised and its mirror sized  | output_cm_mismatch (ten samples at        |
+|     | samples at ss_cold; XME7 (0.5 x 0.5 um)   |          | for matching                                  | ss_cold)                                  |
+|     | mirrored 26 times, 30 dB of loop gain     |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F4  | The trim step follows the supply: 0.566   | minor    | The replica unbalance is divided from vocm    | trim_supply_drift (trim at 1.08 V, read   |
+|     | mV at 1.08 V, 0.730 mV at 1.32 V, so a    |          | instead of vdd                                | at 1.32 V, and the reverse)               |
+|     | code found at 1.08 V is 2.88 mV off at    |          |                                               |                                           |
+|     | 1.32 V (offset_drift, tt)                 |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F5  | loop_dm put 150 ohm where the phi2 switch | minor    | dhv_bootsw held closed, its boost capacitor   | loop_dm                                   |
+|     | is                                        |          | given its DC level through 1 Gohm             |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F6  | With clk low at power-up the summing      | minor    | While reset is held the calibration logic     | startup (clk low) and startup_clock_high, |
+|     | nodes float in hold and take a 31 mV      |          | parks the analog part with cal_mode and       | whole macro with its logic; reset_parks   |
+|     | error                                     |          | amp_rst high, whatever clk does               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+
+settle.err_mv compares a hold with its own final value, so it could not see F1. The settle bench now also holds the
+same +0.4 V input after a -0.4 V and after a +0.4 V sample (hold_memory) and prints the held value against the
+sampled input as gain_error_pct.
+
+6 Review of the fixes for F1 and F2
+===================================
+
+The proposed fixes were given, with the requirements and the plan, to a reviewer who had no part in them. The
+proposal for F1 was a vocm-referenced bootstrapped NMOS in place of dhv_tgate. The proposal for F2 was a longer tail,
+a wider control range for the first-stage loop, the output loop's crossover at a third of the first loop's, and the
+hold network judged by the modulus margin. The cases below were worked by hand and in scratch decks at the corners
+named.
+
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| id  | failing case                              | severity | fix                                           | covered by                                |
++=====+===========================================+==========+===============================================+===========================================+
+| V1  | The tail has 170 mV at ss_cold, 48 mV     | serious  | The longer tail was dropped                   | loop_cm1 in hold                          |
+|     | above Vdsat, and the pair sits at 95 mV   |          |                                               |                                           |
+|     | against 115 mV. L = 2 um lowers its gds   |          |                                               |                                           |
+|     | by 18 %, and loop 1 in hold moves only    |          |                                               |                                           |
+|     | from 32.8 to 35.3 deg (modulus)           |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V2  | A loop 2 slowed 3.3 times falls to 20.7   | serious  | The loops are designed together in the hold   | loop_cm1, loop_cm2, output_cm             |
+|     | dB and 33 mV of output CM error, and the  |          | network, not by separating bandwidths         |                                           |
+|     | loops still cross together in hold. A     |          |                                               |                                           |
+|     | pole on cmg2 takes loop 1 in hold to      |          |                                               |                                           |
+|     | -14 deg                                   |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V3  | Loop 2's gain rises again from 60 to 160  | serious  | The high-frequency path removed              | loop_cm2 prints the closest approach in   |
+|     | MHz, so the closest approach to -1 is     |          |                                               | hold (hold_closest)                       |
+|     | 0.52 even in calibration (30 deg)         |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V4  | In calibration the outputs rail (1.29 V   | serious  | The rst_o booster is held off while cal_mode  | refsw_stress; settle.vgt_peak_v           |
+|     | and 0.0 V at ff_cold) before rst_o        |          | is high, so calibration resets through the    |                                           |
+|     | closes, so a gate near 1.55 V would see   |          | CMOS path alone (800 ns of reset)             |                                           |
+|     | over 1.45 V                               |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V5  | A switch whose phase is high from         | minor    | The CMOS gate in parallel defines the node    | startup, startup_clock_high               |
+|     | power-up is never boosted (0.76 V gate    |          | until the first clocked cycle                 |                                           |
+|     | at ss_cold after 15 us)                   |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V6  | The boosted gate droops while phi1e is    | minor    | None needed, the CMOS path holds the level;   | refsw bench prints the resistance after   |
+|     | held for 26 us in calibration (1.41 to    |          | the resistance is still under 5 kohm          | 26 us on                                  |
+|     | 1.21 V at ss_hot)                         |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V7  | A hold-network AC deck with 1 Gohm DC     | minor    | The hold benches print their operating point  | loop_cm1, loop_cm2                        |
+|     | paths can sit on a dead operating point   |          | and the claim of no dead state is limited to  |                                           |
+|     | (outputs 0 V, a1 1.03 V)                  |          | track and calibration, which start hold       |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+
+The reviewer found no fault in the modulus-margin method: 2 asin(dmin/2) never exceeds the phase margin, and with a
+decaying closed-loop step it stays valid when the opened network has a right-half-plane pole. Charge injection at
+the opening of phi1e was estimated at 1 to 2 mV common mode and 0.04 mV differential, and the added switch
+capacitance changes the feedback factor by under 1 %.
