@@ -44,6 +44,17 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The Iu diode node sat at 0.11 V, so the subtraction mirror entered triode. The unit sources and their diode
    are now 8 um long and the mirror is wider.
 
+1.7 Trim step followed the supply
+   The replica unbalance was divided from vdd (0.0361 vdd), so the step was 0.566 mV at 1.08 V and 0.730 mV at
+   1.32 V, and a code found at 1.08 V read 2.88 mV off at 1.32 V (offset_drift, tt, before the fix). The divider
+   now hangs from vocm (0.072 vocm across XR2, 1.5 uA drawn from vocm) and the replica pair's other gate sits at
+   vocm. After the fix the same case reads 0.79 mV at tt, 0.71 mV at ss_cold and 0.41 mV at ff_hot, and the step
+   is 0.55 to 0.73 mV over 20 mismatch samples at the five corners (signoff sim of offset_drift and offset on the
+   working tree of commit f5c5add). One of the 20 ss_cold samples is not monotonic across the MSB (codes -1 and
+   0); the same bench on the earlier divider showed several. The trimmed offset of that sample still meets
+   1.5 mV, so the search absorbs the step, but the MSB unit's matching is the first place to look if a later
+   sample misses.
+
 2 Switches, phases and comparator
 =================================
 
@@ -102,3 +113,17 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    unchanged, but in the CI run of commit 82c8aa1 ten mismatch samples of offset_trimmed ended on a wrong code
    (1.97 mV at ff_cold sample 12, with an untrimmed 2.10 mV). The change was reverted and the pins are again
    set one by one by alter.
+
+4.4 One co-simulated logic per ngspice run
+   The startup bench first ran the whole macro twice in one deck (clk high, then clk low after an alter), and then
+   two macros side by side. The second d_cosim instance loaded no ports ("mismatched XSPICE/co-simulator input
+   counts: 4/0"), so the logic was dead in the second case. The clock level is now a deck parameter: the locked
+   startup row runs with clk held low, and the project row startup_clock_high sets clk_high = 1.
+
+4.5 Common-mode loops opened where the summing nodes are held
+   loop_cm1 and loop_cm2 held the amplifier inputs at vocm, which is the calibration configuration only. In hold
+   the summing nodes float on Cs and the margins were 24 to 37 deg. Each bench now opens the same loop in two
+   copies of the core, one as in calibration and one in the hold network with the phi2 switches closed, and
+   reports the worse margin. In hold the opened network can have a right-half-plane pole, so the margin there is
+   the closest approach of the return ratio to -1 (2 asin(dmin/2)), which never exceeds the phase margin.
+
