@@ -44,6 +44,69 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The Iu diode node sat at 0.11 V, so the subtraction mirror entered triode. The unit sources and their diode
    are now 8 um long and the mirror is wider.
 
+1.7 Common-mode loops short of margin in the hold network
+   In hold the summing nodes follow the output common mode through Cs, and the tail node follows them. The
+   cascode bias diode XMC2 returned to the tail, so vcas and the cascode sources c1 and c2 followed as well
+   (0.75 of the output common mode at low frequency, 0.44 at 25 MHz). The Miller capacitors return to c1 and
+   c2, so the common-mode current that they feed back to a1 and a2 fell by that fraction. The tail's output
+   conductance mattered less. With an ideal tail current source, loop 1 at tt moved only from 30 to 35 deg,
+   while an AC ground on vcas moved it to 45 deg and loop 2 from 37 to 46 deg. XMC2 now returns to a replica of
+   the tail (XMC3, gate on vocm, fed by XMC4), so vcas no longer follows the summing nodes. The sense pairs
+   XMD1 to XMD4 are four times wider, which adds 2 to 3 dB to loop 1.
+
+   The output loop's return ratio flattens at -6 to -8 dB between 30 and 150 MHz, because the Miller
+   capacitors hold the output common-mode impedance near 1/gm5 above the first-stage pole. The poles of the
+   sense chain (cmo2 near 50 MHz, then da) turn its phase through -180 deg near 150 MHz, which sets the
+   modulus margin in both networks. The averager bypass capacitors are not a feedforward path there. Without
+   them loop 2 drops to 8 deg. XCD (150 fF on da) lowers the flat part, at a cost of about 4 deg in loop 1.
+
+   Both rows are still missed. The figures below come from `signoff sim` runs of the schematic before and
+   after the change. The hold margin sets pm_deg at every corner. The last rows are the overshoot
+   (overshoot_pct) and the error 60 ns into hold (cm_err60_mv) after the 20 mV vocm step.
+
+   ==================  =========  ==========  =========
+   figure              corner     before      after
+   ==================  =========  ==========  =========
+   loop_cm1.pm_deg     tt         30.0        39.5
+   loop_cm1.pm_deg     ss_cold    32.7        40.1
+   loop_cm1.pm_deg     ff_cold    23.9        34.5
+   loop_cm1.pm_deg     ss_hot     not run     44.4
+   loop_cm1.pm_deg     ff_hot     not run     43.0
+   loop_cm2.pm_deg     tt         36.6        39.9
+   loop_cm2.pm_deg     ss_cold    33.7        37.6
+   loop_cm2.pm_deg     ff_cold    34.7        37.3
+   loop_cm2.pm_deg     ss_hot     not run     43.5
+   loop_cm2.pm_deg     ff_hot     not run     42.4
+   hold_cm_step.over   tt         32.9 %      29.9 %
+   hold_cm_step.over   ss_cold    32.0 %      27.8 %
+   hold_cm_step.over   ff_cold    44.4 %      38.5 %
+   hold_cm_step.err60  tt         5.0 mV      2.3 mV
+   hold_cm_step.err60  ss_cold    25.2 mV     2.7 mV
+   hold_cm_step.err60  ff_cold    2.5 mV      0.05 mV
+   ==================  =========  ==========  =========
+
+   The following attempts were withdrawn.
+
+   * A 2 pF snubber in series with 500 ohm from avg raised every hold margin to 50 to 53 deg at the cold
+     corners (40 to 52 deg hot). Returned to vss, it divided the feedback but not vocm, and the 20 mV vocm step
+     overshot by 318 %. Returned to vocm, the overshoot was 10 %, but the averager's time constant grew to
+     about 240 ns, and at ss_cold the output common mode was 44 to 57 mV low at the end of every hold.
+   * A capacitor of 2 to 4 pF on vcas, with XMC2 still on the tail, gave 26 to 38 deg at the hot corners.
+   * 0.3 pF on cmo1 or on cmo2 put a second low pole in the loop (18 and 3 deg in hold at tt).
+   * Doubling the sense current (XMD5, XMD6) without scaling XMD7 railed loop 1 (a1 at 0.80 V, outputs at
+     0.07 V at tt).
+   * XMD5 and XMD6 at L = 2 um carried 12.5 uA instead of 8 uA, since their reference diode is 1 um long.
+
+1.8 Output common mode 15 mV high at ss_cold
+   XMD5 and XMD6 sit at 0.2 V (a1 less the sense pair's Vgs) against the 0.43 V of the ibn diode at ss_cold,
+   so they carried 6.5 uA instead of 8 uA. Loop 1 then held a1 17 mV under vr1, XM5 carried 137 uA against its
+   106 uA design value, and the output loop had to sink the difference. Wider sense pairs raise sa and add
+   loop gain, the wider XME1 and XME2 add 1 to 2 dB to loop 2, and XME8 was trimmed to 2.2 um to centre the
+   output common mode. The systematic error (ol.output_cm_error_mv) is now 4.9 mV at ss_cold, -2.9 mV at tt,
+   -1.0 mV at ff_cold, -6.5 mV at ss_hot and -13.7 mV at ff_hot (before 14.9, 3.0, 2.5, 2.5 and -11.9 mV).
+   The hot corners still miss 5 mV. Over ten mismatch samples at ss_cold, settle.vocm_err_mv reads 1.7 to
+   12.7 mV (before 8.9 to 32.0 mV).
+
 2 Switches, phases and comparator
 =================================
 
