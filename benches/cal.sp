@@ -18,6 +18,8 @@ rstart  starts cal_start 50
 
 .control
 save v(outp) v(outn) v(clk) v(cal_done) v(half) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(vocm) v(xdut.xanalog.sp) v(xdut.xanalog.sn) v(xdut.xanalog.a1) v(xdut.xanalog.a2)
+save v(xdut.xanalog.xs3.boot) v(xdut.xanalog.xrst.boot)
 tran 0.5n 31u
 
 * calibration must have run: cal_done in time, trim pins moved before it
@@ -46,6 +48,25 @@ meas tran held2 find difference at=30.36u
 meas tran held3 find difference at=30.56u
 meas tran held4 find difference at=30.76u
 let offset = (held1 + held2 + held3 + held4) / 4 * 1e3
+
+* peak gate-to-terminal voltage of the reference switches
+* The window opens at 100 ns because the logic bridges start low, so for the
+* first nanoseconds after the operating point the reset booster runs with
+* both outputs near ground. A real power-up ramps the supply under reset.
+let summing_gate = v(xdut.xanalog.xs3.boot)
+let reset_gate = v(xdut.xanalog.xrst.boot)
+let vgt_peak_v = 0
+foreach node xdut.xanalog.sp xdut.xanalog.sn vocm
+  let gap = abs(summing_gate - v($node))
+  meas tran stress max gap from=100n to=31u
+  let vgt_peak_v = stress gt vgt_peak_v ? stress : vgt_peak_v
+end
+foreach node outp outn xdut.xanalog.a1 xdut.xanalog.a2
+  let gap = abs(reset_gate - v($node))
+  meas tran stress max gap from=100n to=31u
+  let vgt_peak_v = stress gt vgt_peak_v ? stress : vgt_peak_v
+end
+echo "vgt_peak_v = $&vgt_peak_v"
 
 * figures only from a calibration that ran and ended before the second cal_start
 if moved_before_done & (tdone lt 28.5u)

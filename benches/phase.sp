@@ -18,7 +18,7 @@ rrst    srst amp_rst 50
 
 * generator
 xdut    clk cal_mode amp_rst phi1e phi1e_b phi1 phi1_b phi2 phi2_b rst_o rst_o_b
-+       vdd 0 dhv_phase
++       rst_boost rst_boost_b vdd 0 dhv_phase
 
 * loads, input and hold switches
 rinp    vocm inp 200
@@ -30,11 +30,9 @@ xs2n    vocm xn  phi2 phi2_b vdd 0 dhv_bootsw
 xcsp    sp   xp  cap_cmim w=25.8u l=25.8u
 xcsn    sn   xn  cap_cmim w=25.8u l=25.8u
 
-* loads, summing node and reset gates
-xs3p    sp   vocm phi1e phi1e_b vdd 0 dhv_tgate
-xs3n    sn   vocm phi1e phi1e_b vdd 0 dhv_tgate
-xrsto   op   on   rst_o rst_o_b vdd 0 dhv_tgate
-xrsta   a1   a2   rst_o rst_o_b vdd 0 dhv_tgate
+* loads, summing node and reset switches
+xs3     sp   vocm sn vocm phi1e phi1e_b phi1e phi1e_b vocm vdd 0 dhv_refsw
+xrst    op   on   a1 a2 rst_o rst_o_b rst_boost rst_boost_b vocm vdd 0 dhv_refsw
 cop     op   0    1p
 con     on   0    1p
 ca1     a1   0    0.2p
@@ -49,6 +47,8 @@ xcw5    phi2    0 cparasitic c=10f
 xcw6    phi2_b  0 cparasitic c=10f
 xcw7    rst_o   0 cparasitic c=10f
 xcw8    rst_o_b 0 cparasitic c=10f
+xcw9    rst_boost   0 cparasitic c=10f
+xcw10   rst_boost_b 0 cparasitic c=10f
 
 .tran 0.02n 900n 0 0.05n
 
@@ -142,5 +142,6 @@ xcw8    rst_o_b 0 cparasitic c=10f
 .meas tran cal_r_lo1   max v(rst_o)  from=460n to=499n
 .meas tran cal_r_hi    min v(rst_o)  from=510n to=699n
 .meas tran cal_r_lo2   max v(rst_o)  from=710n to=900n
-.meas tran cal_errors  param='(cal_e_min < 0.9*vdd) + (cal_p1_max > 0.1*vdd) + (cal_p2_max > 0.1*vdd) + (cal_r_lo1 > 0.1*vdd) + (cal_r_hi < 0.9*vdd) + (cal_r_lo2 > 0.1*vdd)'
+.meas tran cal_b_max   max v(rst_boost) from=460n to=900n
+.meas tran cal_errors  param='(cal_e_min < 0.9*vdd) + (cal_p1_max > 0.1*vdd) + (cal_p2_max > 0.1*vdd) + (cal_r_lo1 > 0.1*vdd) + (cal_r_hi < 0.9*vdd) + (cal_r_lo2 > 0.1*vdd) + (cal_b_max > 0.1*vdd)'
 .end

@@ -77,10 +77,13 @@ cloadn  outn 0 1p
 .meas tran vocm_err_mv param='max(max(abs(cmerr2_mv), abs(cmerr3_mv)), max(abs(cmerr4_mv), abs(cmerr5_mv)))'
 .param vocm_ref={vocm}
 
-* peak gate-to-terminal voltage of the bootstrapped switches
+* peak gate-to-terminal voltage of the boosted switches
 .meas tran vgt1 max par('max(v(xdut.xs1p.boot)-v(inp), v(xdut.xs1p.boot)-v(xdut.xp))') from=300n to=1600n
 .meas tran vgt2 max par('max(v(xdut.xs1n.boot)-v(inn), v(xdut.xs1n.boot)-v(xdut.xn))') from=300n to=1600n
 .meas tran vgt3 max par('max(v(xdut.xs2p.boot)-v(outp), v(xdut.xs2p.boot)-v(xdut.xp))') from=300n to=1600n
 .meas tran vgt4 max par('max(v(xdut.xs2n.boot)-v(outn), v(xdut.xs2n.boot)-v(xdut.xn))') from=300n to=1600n
-.meas tran vgt_peak_v param='max(max(vgt1, vgt2), max(vgt3, vgt4))'
+.meas tran vgt5 max par('max(max(v(xdut.xs3.boot)-v(xdut.sp), v(xdut.xs3.boot)-v(xdut.sn)), v(xdut.xs3.boot)-v(vocm))') from=300n to=1600n
+.meas tran vgt6 max par('max(max(v(xdut.xrst.boot)-v(outp), v(xdut.xrst.boot)-v(outn)), max(v(xdut.xrst.boot)-v(xdut.a1), v(xdut.xrst.boot)-v(xdut.a2)))') from=300n to=1600n
+.meas tran vgt_refsw_v param='max(vgt5, vgt6)'
+.meas tran vgt_peak_v param='max(max(max(vgt1, vgt2), max(vgt3, vgt4)), vgt_refsw_v)'
 .end

@@ -66,6 +66,21 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    rst_o now comes straight from a NAND, two gates shorter, and the phi2 delay inverters were shortened from
    L = 0.8 um to 0.7 um.
 
+2.5 Summing nodes and outputs not reset in track at ss_cold
+   The phi1e switches (sp and sn to vocm) and the rst_o switches (outp to outn, a1 to a2) were CMOS
+   transmission gates. At 1.08 V, slow, -40 C both devices sit near threshold at mid-rail, and a gate read
+   17.4 k ohm at 0.6 V and 33.4 k ohm at 0.575 V. A +0.4 V sample held after a -0.4 V sample then read
+   14.3 mV below the same sample held after a +0.4 V sample (settle.memory_mv), and function.sfdr_db was
+   35.9 dB at ss_cold. Each pair of switches is now one dhv_refsw cell, two 2 um NMOS switches on one booster
+   in parallel with the former transmission gates. The booster charges a 0.2 pF cap_cmim to vdd and lifts its
+   bottom plate onto vocm, never onto a signal, so the gates sit near vocm + 0.85 vdd. The reset booster is
+   clocked by its own phase (rst_boost), because the outputs rail in calibration and a boosted gate on the
+   output short would see more than 1.45 V. cal_mode clears a latch in dhv_phase that enables rst_boost, and
+   only the next phi2 sets it again, since calibration ends in track with the outputs still railed. The
+   transmission gates alone reset the amplifier until then, and hold the levels while a booster has not
+   charged or droops. In `signoff sim` runs of the working tree, settle.memory_mv now reads 0.0078 mV at
+   ss_cold, and the summing-node path reads 833 ohm at ss_cold (refsw.ron_max_ohm).
+
 3 Calibration logic
 ===================
 

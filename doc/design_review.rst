@@ -116,3 +116,10 @@ the same cases as the findings above.
 | switches closed, inputs at vocm)          | ramp, a 31 mV error. The bench covers a supply ramp with clk high. A  |
 |                                           | ramp with clk low is not covered yet and is on the pending list.      |
 +-------------------------------------------+-----------------------------------------------------------------------+
+| Boosted NMOS switches (dhv_refsw) beside  | CMOS gates at mid-rail read 17 to 33 k ohm at ss_cold and left the    |
+| the phi1e and rst_o transmission gates,   | outputs unreset in track. The boosted gates sit near vocm + 0.85 vdd. |
+| reset boost held off in calibration       | In calibration the outputs rail before rst_o closes, so the reset     |
+|                                           | booster follows rst_boost, which stays low from cal_mode until the    |
+|                                           | first hold after it. The refsw, settle, phase and cal benches cover   |
+|                                           | it.                                                                   |
++-------------------------------------------+-----------------------------------------------------------------------+

@@ -12,7 +12,7 @@
 
 * phases
 xphase  clk cal_mode amp_rst phi1e phi1e_b phi1 phi1_b phi2 phi2_b rst_o rst_o_b
-+       vdd vss dhv_phase
++       rst_boost rst_boost_b vdd vss dhv_phase
 
 * input switches, track
 xs1p    inp   xp  phi1 phi1_b vdd vss dhv_bootsw
@@ -29,14 +29,12 @@ xcbp    xp  vss cparasitic c=40f
 xcbn    xn  vss cparasitic c=40f
 
 * summing nodes to vocm, bottom-plate phase
-xs3p    sp  vocm phi1e phi1e_b vdd vss dhv_tgate
-xs3n    sn  vocm phi1e phi1e_b vdd vss dhv_tgate
+xs3     sp  vocm sn vocm phi1e phi1e_b phi1e phi1e_b vocm vdd vss dhv_refsw
 xcwsp   sp  vss cparasitic c=20f
 xcwsn   sn  vss cparasitic c=20f
 
 * amplifier reset, outputs and Miller nodes
-xrsto   outp outn rst_o rst_o_b vdd vss dhv_tgate
-xrsta   a1   a2   rst_o rst_o_b vdd vss dhv_tgate
+xrst    outp outn a1 a2 rst_o rst_o_b rst_boost rst_boost_b vocm vdd vss dhv_refsw
 
 * hold amplifier, inp capacitor on in-, inn capacitor on in+
 xcore   sn sp outp outn a1 a2 vr1 vocm ib t0 t1 t2 t3 t4 t5 vdd vss dhv_core

@@ -9,7 +9,7 @@ offset with a StrongARM comparator and sets a signed 6-bit trim code in a curren
 
 ```
             200R        phi1              Cs 1 pF
-  inp  ---/\/\/---[ bootsw ]--- xp ---------||--------- sp ---[ tgate phi1e ]--- vocm
+  inp  ---/\/\/---[ bootsw ]--- xp ---------||--------- sp ---[ refsw phi1e ]--- vocm
                                 |                        |
                     [ bootsw phi2 ]                       |    +-------------------------+
                                 |                        +--->| in-               outp |---+--- outp  1 pF
