@@ -106,15 +106,22 @@ the same cases as the findings above.
 | (R12)                                     | the cascode sources removes the zero. loop_dm runs at every corner.   |
 +-------------------------------------------+-----------------------------------------------------------------------+
 | loop_cm1 and loop_cm2 open their loop     | In hold the summing nodes follow the output common mode through Cs,   |
-| with the amplifier inputs held at vocm    | and with one loop opened the rest of the circuit has a right-half-    |
-| through 200 ohm, as in calibration        | plane pole, so double injection reads 180 deg at DC. The closed hold  |
-|                                           | network was checked by a 20 mV vocm step in a scratch transient of    |
-|                                           | the loop_dm network (uncommitted tree, outside CI), which settled in  |
-|                                           | about 100 ns at the five corners. Its CI case is on the pending list. |
+| in the calibration configuration and in   | and with one loop opened the rest of the circuit can have a right-    |
+| the hold network, and report the worse    | half-plane pole, where a margin read at crossover is not valid. The   |
+|                                           | hold margin is the closest approach of the return ratio to -1, and    |
+|                                           | hold_cm_step gives the closed loops a vocm step in hold (F2).         |
 +-------------------------------------------+-----------------------------------------------------------------------+
-| startup ramps the supply in track (reset  | In hold the floating summing nodes were kicked to 1.14 V by the       |
-| switches closed, inputs at vocm)          | ramp, a 31 mV error. The bench covers a supply ramp with clk high. A  |
-|                                           | ramp with clk low is not covered yet and is on the pending list.      |
+| startup ramps the supply with reset held, | In hold the floating summing nodes were kicked to 1.14 V by the       |
+| with clk low and with clk high            | ramp, a 31 mV error. Reset now parks the analog part as in            |
+|                                           | calibration whatever clk does, and the whole macro with its logic is  |
+|                                           | ramped in both cases (F6).                                            |
++-------------------------------------------+-----------------------------------------------------------------------+
+| Boosted NMOS switches (dhv_refsw) beside  | CMOS gates at mid-rail read 17 to 33 k ohm at ss_cold and left the    |
+| the phi1e and rst_o transmission gates,   | outputs unreset in track. The boosted gates sit near vocm + 0.85 vdd. |
+| reset boost held off in calibration       | In calibration the outputs rail before rst_o closes, so the reset     |
+|                                           | booster follows rst_boost, which stays low from cal_mode until the    |
+|                                           | first hold after it. The refsw, settle, phase and cal benches cover   |
+|                                           | it.                                                                   |
 +-------------------------------------------+-----------------------------------------------------------------------+
 
 5 Faults at the low supply edge
