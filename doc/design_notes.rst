@@ -117,6 +117,52 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    1.5 mV, so the search absorbs the step, but the MSB unit's matching is the first place to look if a later
    sample misses.
 
+1.10 Common-mode loops at 35 to 40 deg after the first repair
+   Loop 1 came closest to -1 at 30 MHz in hold at ff_cold (|T| = -3.5 dB, -145 deg). Its phase showed a second
+   pole near 25 MHz, which is the cmo1 node: XMD7 carried 8 uA into the gates of XMK1, XMK2 and its own, about
+   0.3 pF. XMD5 and XMD6 now carry 16 uA, and XMD7 and XMD8 are twice as wide, so the loop gain is unchanged and
+   the pole is higher (loop 1 from 34.5 to 41.2 deg at ff_cold with this change alone).
+
+   Loop 2 kept its flat part at -8 dB. XME8 now takes its gate from ibn through XRE1 (500 kohm) and is coupled to
+   cmo2 by XCE1 (300 fF). At DC XME8 is the same fixed sink as before, so the loop's DC gain and its balance are
+   unchanged. Above about 1 MHz it loads cmo2 as a diode, which lowers the chain gain by about 10 dB and moves the
+   cmo2 pole up. The lag doublet sits near 0.3 and 1 MHz, well under the crossover of 5 to 12 MHz. XCD was raised
+   to 300 fF, which sets the phase near 150 MHz (150 fF gave 47.3 deg at ff_cold, 450 fF gave 49.5 deg). The
+   added cap_cmim area is about 300 um2, and XCW9 carries the XCE1 bottom plate.
+
+   The loop figures come from `signoff sim` runs of the final schematic, the others from the same schematic
+   before the XCE1 bottom plate was added to XCW9.
+
+   ======================  =========  ==========  =========
+   figure                  corner     before      after
+   ======================  =========  ==========  =========
+   loop_cm1.pm_deg         tt         39.5        51.6
+   loop_cm1.pm_deg         ss_cold    40.1        51.6
+   loop_cm1.pm_deg         ff_cold    34.5        50.7
+   loop_cm1.pm_deg         ss_hot     44.4        53.1
+   loop_cm1.pm_deg         ff_hot     43.0        52.9
+   loop_cm2.pm_deg         tt         39.9        52.6
+   loop_cm2.pm_deg         ss_cold    37.6        52.0
+   loop_cm2.pm_deg         ff_cold    37.3        51.2
+   loop_cm2.pm_deg         ss_hot     43.5        54.1
+   loop_cm2.pm_deg         ff_hot     42.4        52.1
+   hold_cm_step.over       tt         29.9 %      14.0 %
+   hold_cm_step.over       ss_cold    27.8 %      12.0 %
+   hold_cm_step.over       ff_cold    38.5 %      17.0 %
+   hold_cm_step.err60      ss_cold    2.7 mV      9.1 mV
+   ol.output_cm_error_mv   ss_cold    4.9 mV      5.9 mV
+   ol.output_cm_error_mv   ff_hot     -13.7 mV    -13.1 mV
+   settle.vocm_err_mv      ss_cold    5.0 mV      21.0 mV
+   settle.vocm_err_mv      ss_cold    1.7 to      16.8 to
+                           10 samples 12.7 mV     33.3 mV
+   ======================  =========  ==========  =========
+
+   The output common mode in the settle bench is now 15 to 21 mV low at ss_cold, so output_cm fails there. The
+   large cmo2 swing at the start of each hold is coupled onto sinkg and XME8's current stays shifted after it.
+   With XRE1 at 100 kohm the error was 14.8 mV, but both loops fell to 46 to 48 deg at ff_cold. A clamp on the
+   cmo2 swing or a reset of sinkg in track is the next step. The hold memory of 13.9 mV at ss_cold
+   (settle.memory_mv) was there before this change.
+
 2 Switches, phases and comparator
 =================================
 
