@@ -19,8 +19,9 @@ vinjh   brkg_hold brko_hold dc 0 ac 1
 iinjh   0 brko_hold dc 0 ac 0
 
 * ---- calibration: summing nodes at vocm through the phi1e switches ---------
-xs3pc   spc vocm vdd 0 vdd 0 dhv_tgate
-xs3nc   snc vocm vdd 0 vdd 0 dhv_tgate
+* phi1e is held from the reset park on, so its booster may never have charged
+* and the operating point is left to set the boost node.
+xs3c    spc vocm snc vocm vdd 0 vdd 0 vocm vdd 0 dhv_refsw
 cconvpc outpc 0 1p
 cconvnc outnc 0 1p
 
