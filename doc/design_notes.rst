@@ -157,11 +157,19 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
                            10 samples 12.7 mV     33.3 mV
    ======================  =========  ==========  =========
 
-   The output common mode in the settle bench is now 15 to 21 mV low at ss_cold, so output_cm fails there. The
-   large cmo2 swing at the start of each hold is coupled onto sinkg and XME8's current stays shifted after it.
-   With XRE1 at 100 kohm the error was 14.8 mV, but both loops fell to 46 to 48 deg at ff_cold. A clamp on the
-   cmo2 swing or a reset of sinkg in track is the next step. The hold memory of 13.9 mV at ss_cold
-   (settle.memory_mv) was there before this change.
+   In the tree with the old transmission gates the output common mode in the settle bench was 15 to 21 mV low
+   at ss_cold after this change, because the outputs were not reset in track (note 2.5) and the large cmo2 swing
+   at the start of each hold was coupled onto sinkg. With the boosted switches in place the same bench reads
+   7.07 mV at ss_cold and 1.04 to 17.1 mV over ten mismatch samples (`signoff sim` of commit 34c1b14), so
+   output_cm and output_cm_mismatch are met, with 2.9 mV to spare in the worst sample. With XRE1 at 100 kohm the
+   error had been 14.8 mV, but both loops fell to 46 to 48 deg at ff_cold, so 500 kohm was kept.
+
+1.11 Operating point lost in two mismatch samples
+   With the boosted switches, two of ten mismatch samples of the settle deck at ss_cold found no operating point
+   ("trouble with node ib" at the first time point, after gmin and source stepping failed). The boost nodes of
+   the switches that are closed at time zero are held only by junctions and channels that are off. A 1 Tohm shunt
+   on every node (rshunt in the spice options of every configuration) gives them a DC path and all ten samples
+   converge. Its current is under 2 pA at every node, far below any leakage that the figures depend on.
 
 2 Switches, phases and comparator
 =================================
