@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 FUNCTION := build/signoff/dhavek.sim.function/spec/function/tt
 
-.PHONY: all netlists schematics sim check test signoff yield crossings clean
+.PHONY: all netlists schematics layout sim check test signoff yield crossings clean
 
 all: netlists rtl
 
@@ -30,6 +30,18 @@ build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 	    --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# ---- hold amplifier layout ---------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/dhv_amp.gds build/netlists/dhv_amp.spice
+
+build/layout/dhv_amp.gds: layout/dhv_amp.tcl layout/fix_gds.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/dhv_amp.tcl > dhv_amp_magic.log 2>&1
+	@grep -E "bbox|Magic DRC|^  [A-Z].*: [0-9]+ " build/layout/dhv_amp_magic.log
+	python3 layout/fix_gds.py build/layout/dhv_amp_magic.gds $@
+
 # ---- main job: function bench at typical -----------------------------------
 sim: all
 	signoff sim signoff/dhavek.toml function --corner tt
@@ -49,7 +61,7 @@ crossings: all
 test:
 	python3 -m unittest discover -s tests -v
 
-signoff: all
+signoff: all layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
