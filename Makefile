@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 FUNCTION := build/signoff/dhavek.sim.function/spec/function/tt
 
-.PHONY: all netlists schematics layout sim check test signoff yield crossings clean
+.PHONY: all netlists schematics layout rules sim check test signoff yield crossings clean
 
 all: netlists rtl
 
@@ -42,8 +42,13 @@ build/layout/dhv_amp.gds: layout/dhv_amp.tcl layout/fix_gds.py
 	@grep -E "bbox|Magic DRC|^  [A-Z].*: [0-9]+ " build/layout/dhv_amp_magic.log
 	python3 layout/fix_gds.py build/layout/dhv_amp_magic.gds $@
 
+# ---- own rule measurements on the drawn amplifier ---------------------------
+rules: layout
+	python3 layout/check_latchup.py build/layout/dhv_amp.gds
+	python3 layout/check_wide_metal.py build/layout/dhv_amp.gds
+
 # ---- main job: function bench at typical -----------------------------------
-sim: all
+sim: all layout
 	signoff sim signoff/dhavek.toml function --corner tt
 	@mkdir -p doc/plots
 	python3 benches/held_spectrum.py $(FUNCTION)/function.dat --start 28.0e-6 \
@@ -51,10 +56,10 @@ sim: all
 	    --title "function bench, tt, commit $$(git rev-parse --short HEAD)"
 
 # ---- longer runs outside CI ---------------------------------------------------
-yield: all
+yield: all layout
 	signoff run yield/dhavek-yield.toml
 
-crossings: all
+crossings: all layout
 	signoff run signoff/crossings/dhavek-crossings.toml
 
 # ---- checks -----------------------------------------------------------------
@@ -67,7 +72,7 @@ signoff: all layout
 	    signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test rules signoff
 
 clean:
 	rm -rf build

@@ -286,7 +286,7 @@ set ycursor [expr {$top(RES) + 0.9}]
 # averager, loop and sink capacitors, above the resistors
 set smallY [expr {$ycursor + 3.0 + 7.65}]
 lassign [mim XCA1 11.5 -23.0 $smallY -1 avg   -26.0 outp -20.0] avg1Y outp2Y
-lassign [mim XCD  14.1  -8.0 $smallY -1 da    -11.0 vdd   -5.0] daY vddY
+lassign [mim XCD  11.5  -8.0 $smallY -1 da    -11.0 vdd   -5.0] daY vddY
 lassign [mim XCE1 14.1   8.0 $smallY -1 sinkg   5.0 cmo2  11.0] sinkgY cmo2Y
 lassign [mim XCA2 11.5  23.0 $smallY -1 avg    26.0 outn  20.0] avg2Y outn2Y
 
