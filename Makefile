@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 FUNCTION := build/signoff/dhavek.sim.function/spec/function/tt
 
-.PHONY: all netlists schematics layout rules sim check test signoff yield crossings clean
+.PHONY: all netlists schematics layout rules plot-layout sim check test signoff yield crossings clean
 
 all: netlists rtl
 
@@ -46,6 +46,10 @@ build/layout/dhv_amp.gds: layout/dhv_amp.tcl layout/fix_gds.py
 rules: layout
 	python3 layout/check_latchup.py build/layout/dhv_amp.gds
 	python3 layout/check_wide_metal.py build/layout/dhv_amp.gds
+
+# ---- layout view, committed beside its generator -------------------------------
+plot-layout: layout
+	python3 layout/plot_layout.py build/layout/dhv_amp.gds doc/plots/dhv_amp_layout.png
 
 # ---- main job: function bench at typical -----------------------------------
 sim: all layout

@@ -39,8 +39,14 @@ def read_table(path, vectors):
         raise DataError(f"{path}: fewer than two rows")
     table = np.array(rows)
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise DataError(f"{path}: time does not increase")
+    if np.any(np.diff(time) < 0):
+        raise DataError(f"{path}: time runs backwards")
+
+    # ngspice can write one time point twice at a breakpoint, within the digits
+    # printed, so the later row of each such pair is kept.
+    keep = np.append(np.diff(time) > 0, True)
+    table = table[keep]
+    time = table[:, 0]
     for column in range(2, 2 * vectors, 2):
         if not np.allclose(table[:, column], time, rtol=0, atol=1e-15):
             raise DataError(f"{path}: vectors on different time bases")

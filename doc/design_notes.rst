@@ -171,6 +171,13 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    on every node (rshunt in the spice options of every configuration) gives them a DC path and all ten samples
    converge. Its current is under 2 pA at every node, far below any leakage that the figures depend on.
 
+1.12 Output loop at 49.8 deg once extracted
+   On the extracted amplifier loop_cm2 read 49.8 deg at ff_hot (52.1 deg on the schematic), with the closest
+   approach set near 150 MHz by XCD. Less capacitance on da helped at both fast corners in scratch runs of the
+   extracted deck (ff_hot 49.8, 51.8 and 52.5 deg for 300, 225 and 200 fF, ff_cold 51.1 to 53.5 deg), and loop 1
+   moved by under 1 deg. XCD is now 200 fF (11.5 x 11.5 um). Both loops then read 52.3 to 55.5 deg at the five
+   corners on the extracted netlist (`signoff sim` of commit 9bab83c).
+
 2 Switches, phases and comparator
 =================================
 
@@ -257,4 +264,24 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    copies of the core, one as in calibration and one in the hold network with the phi2 switches closed, and
    reports the worse margin. In hold the opened network can have a right-half-plane pole, so the margin there is
    the closest approach of the return ratio to -1 (2 asin(dmin/2)), which never exceeds the phase margin.
+
+5 Layout
+========
+
+5.1 Hold amplifier floorplan
+   dhv_amp is drawn by layout/dhv_amp.tcl as a stack of rows, each in its own ring (p+ substrate ties around the
+   NMOS rows, n-taps in NWell around the PMOS rows). From the bottom: the Miller capacitors mirrored about the
+   centre line, the sinks and the tail side by side, the input pair as one ABBA row of 20 fingers with a dummy
+   at each end and the cascodes outside it, the second stage and the loads, the loop PMOS, the sense pairs in
+   ABBA order with dummies, the bias row, the rhigh strips of the averager side by side, and the small
+   capacitors. XM1 and XM2 are drawn as 10 fingers of 1.5 um each and XMD1 to XMD4 as 4 fingers of 8 um, the
+   same totals as the device list, which LVS merges. The cell is 64.4 x 173.2 um (11,157 um2), with 705 fF of
+   wiring capacitance, most of it on the supplies. The differential pairs of nets differ by 3 to 6 fF (outp
+   60.5 against outn 66.1 fF), because XRE1 and the vdd strap sit on one side.
+
+5.2 Magic's own MIM.e report
+   Magic's DRC reports six MIM.e spacings (cap_cmim to unrelated Metal6) where the TopMetal1 tabs leave the
+   capacitor plates. The kit's KLayout deck, which the drc check runs, finds no violation there, so the report
+   is taken as Magic not seeing the connection across the hierarchy. It is printed by `make layout` and not
+   gated.
 
