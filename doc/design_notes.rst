@@ -285,3 +285,34 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    is taken as Magic not seeing the connection across the hierarchy. It is printed by `make layout` and not
    gated.
 
+6 Runs outside CI
+=================
+
+6.1 Block benches at the crossings of the ranges
+   `make crossings` runs each block's shortest bench at four corners that the locked set does not cross: ss at
+   1.08 V and -40 C (ss_cold), ff at 1.08 V and 125 C (ff_hot_low), ss transistors with bcs resistors and
+   capacitors at 1.08 V and -40 C (ss_passive_bcs), and ff transistors with wcs passives at 1.32 V and 125 C
+   (ff_passive_wcs). The run on commit 9bab83c's circuit (extracted amplifier, nominal devices, no mismatch)
+   ended SIGNOFF PASS. Its figures are given in the following table. No block stopped working, so no case was
+   added to CI. The lowest gain is at ff_hot_low, 1.7 dB above its limit.
+
+   =======================  ========  ==========  ==============  ==============  =======
+   row                      ss_cold   ff_hot_low  ss_passive_bcs  ff_passive_wcs  limit
+   =======================  ========  ==========  ==============  ==============  =======
+   switch_resistance (ohm)  27.0      23.5        30.9            15.3            150
+   switch_stress (V)        0.93      0.89        0.90            1.12            1.45
+   phase_gap_min (ns)       0.73      0.79        0.72            0.63            0.3
+   phase_gap_max (ns)       0.91      0.96        0.89            0.77            1.5
+   comparator (ns)          0.93      0.41        0.92            0.30            20
+   dc_gain (dB)             68.6      61.7        68.4            63.6            60
+   pm_differential (deg)    70.6      64.6        65.0            70.5            50
+   pm_cm_first_stage (deg)  53.6      54.3        53.8            53.9            50
+   pm_cm_output (deg)       54.2      53.7        53.9            55.1            50
+   offset_trimmed (mV)      0.136     0.195       0.136           0.218           1.5
+   trim_step (mV)           0.566     0.603       0.567           0.628           0.5-0.8
+   hold_settling (mV)       0.0001    0.0003      0.0015          0.0065          0.8
+   hold_memory (mV)         0.0021    0.0095      0.0014          0.0102          0.8
+   output_cm (mV)           7.25      8.68        7.26            12.9            20
+   bootstrap_stress (V)     1.17      1.11        1.15            1.33            1.45
+   =======================  ========  ==========  ==============  ==============  =======
+

@@ -165,6 +165,11 @@ following table.
 |     | error                                     |          | amp_rst high, whatever clk does               |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
 
+In `signoff run signoff/dhavek.toml` on commit 9bab83c, with the amplifier extracted, every row named above is
+met except hold_cm_overshoot (25.4 % at ff_cold against 20 %), which is on the pending list. Its excess is a slow
+hump from the output loop's lag doublet, not ringing, and both common-mode loops keep 52 deg or more in hold. The
+repairs are described in the design notes (1.7, 1.8, 1.9, 1.10, 1.12 and 2.5).
+
 settle.err_mv compares a hold with its own final value, so it could not see F1. The settle bench now also holds the
 same +0.4 V input after a -0.4 V and after a +0.4 V sample (hold_memory) and prints the held value against the
 sampled input as gain_error_pct.
