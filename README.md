@@ -34,9 +34,9 @@ model, the logic bench and the flow are not built yet. Rows that are not met, or
 
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
 the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row has them, its
-fixed-seed mismatch samples. Every figure is from `signoff run signoff/dhavek.toml` on commit 9bab83c (extracted
-amplifier, 41 minutes on 8 cores), except supply_current and function_sfdr at tt, whose spectrum script was
-mended after that run and which were read from the same run's record by the mended script.
+fixed-seed mismatch samples. Every figure is from the `signoff run signoff/dhavek.toml` of `.ci/run` on a clean
+clone of commit f6e16cd (extracted amplifier, verdict SIGNOFF OPEN, 44 minutes on 8 cores beside a `make yield`
+run, 291 CPU minutes in all).
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
@@ -94,7 +94,8 @@ spacing rules (`make rules`) find no violation on it.
 ![hold amplifier layout](doc/plots/dhv_amp_layout.png)
 
 The held samples and their spectrum are plotted below, from the record of the function bench in the same run
-(tt, extracted amplifier). `make sim` redraws the plot from a new run.
+(tt, extracted amplifier, the same figures as the run of commit 9bab83c that drew it). `make sim` redraws the
+plot from a new run.
 
 ![held samples and spectrum](doc/plots/function.png)
 
