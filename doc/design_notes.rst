@@ -316,3 +316,19 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    bootstrap_stress (V)     1.17      1.11        1.15            1.33            1.45
    =======================  ========  ==========  ==============  ==============  =======
 
+6.2 Yield at 1.08 V, slow, -40 C
+   `make yield` runs benches/yield_sample.py for each of 200 fixed-seed mismatch samples at ss_cold, with the
+   extracted amplifier. It finds the sample's trim code by the DC search of the offset bench, then runs that
+   sample's settle transient at that code, and prints pass = 1 only when the trimmed offset is at most 1.5 mV
+   and both the settling error and the hold memory are at most 0.8 mV. The first run on commit 9bab83c's
+   circuit shared the machine with a CI run, and 28 samples passed the bench's 10-minute time-out, so that run
+   ended without a share. The 172 samples that finished all passed (share 1.0 of 172). Their worst figures
+   were 0.62 mV of trimmed offset (sample 200), 0.012 mV of settling error (sample 139) and 0.0070 mV of hold
+   memory (sample 18), with an untrimmed offset of up to 4.25 mV (code -9, sample 45). The time-out was raised
+   to 30 minutes and the run repeated (section 6.3).
+
+   The same samples show the output common mode 60 ns into hold above 17 mV in eight samples and at 21.4 mV in
+   sample 74, over the 20 mV of output_cm. The yield row does not judge it and output_cm_mismatch (ten samples)
+   is met, but the output loop's margin under mismatch is thinner than its ten samples suggest, so the case
+   is on the pending list.
+
