@@ -325,10 +325,15 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    ended without a share. The 172 samples that finished all passed (share 1.0 of 172). Their worst figures
    were 0.62 mV of trimmed offset (sample 200), 0.012 mV of settling error (sample 139) and 0.0070 mV of hold
    memory (sample 18), with an untrimmed offset of up to 4.25 mV (code -9, sample 45). The time-out was raised
-   to 30 minutes and the run repeated (section 6.3).
+   to 30 minutes and the run repeated (6.3).
 
    The same samples show the output common mode 60 ns into hold above 17 mV in eight samples and at 21.4 mV in
    sample 74, over the 20 mV of output_cm. The yield row does not judge it and output_cm_mismatch (ten samples)
    is met, but the output loop's margin under mismatch is thinner than its ten samples suggest, so the case
    is on the pending list.
+
+6.3 Yield, whole run
+   The repeated `make yield` on commit 1f46012 (the circuit of 9bab83c, time-out 30 minutes, alone on 8 cores,
+   29 minutes) ended SIGNOFF PASS: all 200 samples passed, a share of 1.0 against the 0.97 of the stretch row,
+   and yield_trimmed_offset held for every sample. No sample failed, so there are no failing figures to list.
 
