@@ -104,36 +104,34 @@ class Inputs(unittest.TestCase):
         result = self.run_script(str(CASES / "function_short_row.dat"), "--start", "0")
         self.assertNotEqual(result.returncode, 0)
 
-    def test_whole_record(self):
+    def run_record(self, samples, edit=None):
+        """Run the script on a clocked record, after an optional edit of its lines."""
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "record.dat"
-            clocked_record(path, tone([(31, 0.4), (29, 0.4e-3)]))
-            result = self.run_script(str(path), "--start", "0")
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertIn("sfdr_db = 60.00", result.stdout)
+            clocked_record(path, samples)
+            if edit:
+                lines = path.read_text().splitlines()
+                edit(lines)
+                path.write_text("\n".join(lines) + "\n")
+            return self.run_script(str(path), "--start", "0")
+
+    def test_whole_record(self):
+        result = self.run_record(tone([(31, 0.4), (29, 0.4e-3)]))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("sfdr_db = 60.00", result.stdout)
 
     def test_repeated_time_point_kept_once(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "record.dat"
-            clocked_record(path, tone([(31, 0.4), (29, 0.4e-3)]))
-            lines = path.read_text().splitlines()
-            lines.insert(1000, lines[1000])
-            path.write_text("\n".join(lines) + "\n")
-            result = self.run_script(str(path), "--start", "0")
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertIn("sfdr_db = 60.00", result.stdout)
+        result = self.run_record(tone([(31, 0.4), (29, 0.4e-3)]),
+                                 lambda lines: lines.insert(1000, lines[1000]))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("sfdr_db = 60.00", result.stdout)
 
     def test_time_running_backwards_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "record.dat"
-            clocked_record(path, tone([(31, 0.4)]))
-            lines = path.read_text().splitlines()
+        def swap(lines):
             lines[1000], lines[1001] = lines[1001], lines[1000]
-            path.write_text("\n".join(lines) + "\n")
-            result = self.run_script(str(path), "--start", "0")
-            self.assertNotEqual(result.returncode, 0)
-            self.assertNotIn("sfdr_db", result.stdout)
-
+        result = self.run_record(tone([(31, 0.4)]), swap)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("sfdr_db", result.stdout)
 
 if __name__ == "__main__":
     unittest.main()
