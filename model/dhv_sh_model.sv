@@ -13,7 +13,7 @@ module dhv_sh_model #(
   parameter real TAU         = 2.0,      // ns, small-signal settling
   parameter real SLEW        = 0.05,     // V/ns, differential
   parameter real CM_ERROR    = 0.0,      // V, output common mode against VOCM
-  parameter real TIME_STEP   = 0.05      // ns, output update
+  parameter real TIME_STEP   = 0.1       // ns, output update
 ) (
   input  real        inp,
   input  real        inn,

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_yield_sample.py   figures, trim pins and decks of the yield bench
+# test_spice_deck.py   figures, trim pins and decks of command benches
 # ----------------------------------------------------------------------------
 import os
 import subprocess
@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import yield_sample as ys  # noqa: E402
+import spice_deck as sd  # noqa: E402
 
 OUTPUT = """
 Circuit: * offset
@@ -24,29 +24,29 @@ untrimmed_mv    =  -4.2e-01
 
 class Figures(unittest.TestCase):
     def test_last_value_taken(self):
-        found = ys.figures(OUTPUT, ["trimmed_mv", "code", "untrimmed_mv"])
+        found = sd.figures(OUTPUT, ["trimmed_mv", "code", "untrimmed_mv"])
         self.assertEqual(found, {"trimmed_mv": 1.75, "code": -3.0, "untrimmed_mv": -0.42})
 
     def test_missing_figure_fails(self):
-        with self.assertRaises(ys.SampleError):
-            ys.figures(OUTPUT, ["trimmed_mv", "err_mv"])
+        with self.assertRaises(sd.SimulationError):
+            sd.figures(OUTPUT, ["trimmed_mv", "err_mv"])
 
     def test_garbled_value_fails(self):
-        with self.assertRaises(ys.SampleError):
-            ys.figures("err_mv = 0.3.2\nmemory_mv = nan\n", ["err_mv"])
+        with self.assertRaises(sd.SimulationError):
+            sd.figures("err_mv = 0.3.2\nmemory_mv = nan\n", ["err_mv"])
 
 
 class TrimPins(unittest.TestCase):
     def test_twos_complement(self):
-        self.assertEqual(ys.trim_pins(13), [1, 0, 1, 1, 0, 0])
-        self.assertEqual(ys.trim_pins(-1), [1, 1, 1, 1, 1, 1])
-        self.assertEqual(ys.trim_pins(-32), [0, 0, 0, 0, 0, 1])
-        self.assertEqual(ys.trim_pins(0), [0, 0, 0, 0, 0, 0])
+        self.assertEqual(sd.trim_pins(13), [1, 0, 1, 1, 0, 0])
+        self.assertEqual(sd.trim_pins(-1), [1, 1, 1, 1, 1, 1])
+        self.assertEqual(sd.trim_pins(-32), [0, 0, 0, 0, 0, 1])
+        self.assertEqual(sd.trim_pins(0), [0, 0, 0, 0, 0, 0])
 
     def test_out_of_range_fails(self):
         for code in (32, -33, 2.5):
-            with self.assertRaises(ys.SampleError):
-                ys.trim_pins(code)
+            with self.assertRaises(sd.SimulationError):
+                sd.trim_pins(code)
 
 
 class Deck(unittest.TestCase):
@@ -59,7 +59,7 @@ class Deck(unittest.TestCase):
         self.folder.cleanup()
 
     def test_pins_and_includes(self):
-        text = ys.deck(self.bench, "/project", "/run/h.spice", "/run/c.spice",
+        text = sd.deck(self.bench, "/project", "/run/h.spice", "/run/c.spice",
                        [(r"^vt0\s+t0\s+0\s+0\s*$", "vt0 t0 0 {1*vdd}")])
         lines = text.splitlines()
         self.assertEqual(lines[:3], ["* title", ".include /run/h.spice", ".include /run/c.spice"])
@@ -67,9 +67,14 @@ class Deck(unittest.TestCase):
         self.assertIn("vt0 t0 0 {1*vdd}", lines)
         self.assertIn("vt1 t1 0 0", lines)
 
+    def test_code_drives_pins(self):
+        text = sd.deck(self.bench, "/project", "h", "c", sd.trim_replacements(-31)[:2])
+        self.assertIn("vt0 t0 0 {1*vdd}", text.splitlines())
+        self.assertIn("vt1 t1 0 {0*vdd}", text.splitlines())
+
     def test_missing_pin_line_fails(self):
-        with self.assertRaises(ys.SampleError):
-            ys.deck(self.bench, "/project", "h", "c", [(r"^vt5\s+t5\s+0\s+0\s*$", "x")])
+        with self.assertRaises(sd.SimulationError):
+            sd.deck(self.bench, "/project", "h", "c", [(r"^vt5\s+t5\s+0\s+0\s*$", "x")])
 
 
 class Command(unittest.TestCase):
