@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 FUNCTION := build/signoff/dhavek.sim.function/spec/function/tt
 
-.PHONY: all netlists schematics layout rules plot-layout sim check test signoff yield crossings clean
+.PHONY: all netlists schematics layout rules plot-layout sim flow check test signoff yield crossings clean
 
 all: netlists rtl
 
@@ -58,6 +58,10 @@ sim: all layout
 	python3 benches/held_spectrum.py $(FUNCTION)/function.dat --start 28.0e-6 \
 	    --plot doc/plots/function.png \
 	    --title "function bench, tt, commit $$(git rev-parse --short HEAD)"
+
+# ---- calibration logic through the stock OpenROAD flow -----------------------
+flow:
+	python3 benches/flow_bench.py
 
 # ---- longer runs outside CI ---------------------------------------------------
 yield: all layout

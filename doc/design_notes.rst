@@ -337,3 +337,54 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    29 minutes) ended SIGNOFF PASS: all 200 samples passed, a share of 1.0 against the 0.97 of the stretch row,
    and yield_trimmed_offset held for every sample. No sample failed, so there are no failing figures to list.
 
+7 Logic flow
+============
+
+7.1 Calibration logic through the stock OpenROAD flow
+   `make flow` runs benches/flow_bench.py, which runs flow/run_flow.sh and reads the flow's reports; the bench
+   entry flow of signoff/dhavek.toml runs the same command. The script takes rtl/dhv_cal.sv through the
+   installed OpenROAD-flow-scripts on ihp-sg13g2 (slang front end, NUM_CORES = 2) from a fresh build/flow, with
+   CORNERS = slow fast, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty, and setup and
+   hold margins of 0.1 ns. The SDC sets clk at 200 ns and a 5 % derate (set_timing_derate -early 0.95 -late
+   1.05), which the bench reads back from the final SDC. The flow builds the clock tree with CTS_CLUSTER_SIZE = 8
+   and CTS_BUF_DISTANCE = 100 under the Liberty fanout limit of 8, routes on tracks of 0.48 by 0.42 um on Metal1
+   to Metal5 with a global layer adjustment of 0.3, and fills with sg13g2_fill cells only. A hook after the final
+   report writes the routed slack of each corner (OpenRCX parasitics), a check_antennas count and a count of
+   unrouted nets.
+
+   The pin cal_start clocks start_seen, which catches a pulse shorter than a clk period. It has its own clock
+   in the SDC, so the flop and its clear stay timed, where a false path would have left them out. Its paths
+   into clk pass only through the request_pipe synchroniser, and keep a 20 ns bound (set_max_delay
+   -ignore_clock_latency) with no hold check. The reset pin reaches only flops that a second stage resolves
+   (reset_pipe, request_pipe) and start_seen, so its paths also keep a 20 ns bound, without a removal check.
+   The synchronised reset is timed as an ordinary recovery and removal path of clk. dec has an input delay of
+   50 ns, and the outputs to the analog cells must settle within 50 ns of the rising clk edge.
+
+   The run on the working tree of this note, alone on two threads, took 2 min 9 s of wall time and 194 s of CPU
+   time, most of it in detailed routing. Its design figures are given in the following table.
+
+   ======================  ===================================================================
+   item                    value
+   ======================  ===================================================================
+   die                     110 x 110 um, core 75 x 75 um inside the platform's 17.5 um margin
+   standard cells          171: 30 flops, 17 clock buffers and inverters, 20 repair buffers
+   cell area               2,785 um2, 52 % of the core, with 731 fill cells beside
+   routed wire             3,642 um, 1,011 vias
+   ======================  ===================================================================
+
+   The routed slack at each corner is given in the table below. The 20 ns bounds set the worst setup slack,
+   and the clk paths of the state machine have more than 48 ns. The worst slack of the run is the hold slack
+   of 0.126 ns at the fast corner, into state[1].
+
+   ======  ==========  =========
+   corner  setup (ns)  hold (ns)
+   ======  ==========  =========
+   slow    19.386      0.373
+   fast    19.751      0.126
+   ======  ==========  =========
+
+   The bench printed worst_slack_ns = 0.1261, derate_pct = 5 and violations = 0 (no routing DRC, antenna or
+   unrouted net), and all three rows were met in `signoff sim signoff/dhavek.toml flow --corner tt`. The
+   sign-off tool's advice to count port budgets from the mean clock arrival, with the SDC sourced again after
+   the clock tree, is not followed: the logic has no configuration of kind block whose timing check would judge
+   them, and the port paths here keep more than 48 ns of slack.

@@ -29,7 +29,7 @@ first-stage nodes.
 
 The hold amplifier is drawn (`layout/dhv_amp.tcl`) and every bench simulates its Magic extraction (capacitance
 only). The other cells are simulated from their xschem netlists with junction areas and estimated wire loads. The
-model, the logic bench and the flow are not built yet. Rows that are not met, or not built, are listed in
+model and the logic bench are not built yet. Rows that are not met, or not built, are listed in
 `signoff/pending`.
 
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
@@ -57,7 +57,11 @@ run, 291 CPU minutes in all).
 | sfdr (model.sfdr_db) | at least 66 dB | not built | | model |
 | model_match (model.match_mv) | at most 0.5 mV | not built | | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown | not built | | logic |
-| flow_slack, flow_derate, flow_violations | | not built | | flow |
+| flow_slack (flow.worst_slack_ns), routed, slow and fast Liberty | at least 0 ns | 0.126 ns (fast, hold) | | flow |
+| flow_derate (flow.derate_pct) | at least 5 % | 5 % | | flow |
+| flow_violations (flow.violations) | at most 0 | 0 | | flow |
+
+The three flow rows come from a `signoff sim` run of the flow bench, not from that CI run (design notes, 7.1).
 
 The loop margins are read twice. In the calibration configuration the summing nodes sit at vocm and the margin is
 read at the crossover. In the hold network the summing nodes float on Cs, the opened network can have a
@@ -122,12 +126,13 @@ samples as usual once cal_done is high.
 ## 4 Use
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with NumPy, Matplotlib and the klayout module, and the sign-off command `signoff`. On a
-fresh machine the two commands are:
+`$PDK_ROOT`, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, Matplotlib and
+the klayout module, and the sign-off command `signoff`. On a fresh machine the main commands are:
 
 ```
 make sim      # function bench at typical: calibration, 64 held samples, SFDR, doc/plots/function.png
 make check    # own tests, netlists, amplifier layout, own rule measurements, signoff run on signoff/*.toml
+make flow     # calibration logic through the stock OpenROAD flow into build/flow, with its three figures
 ```
 
 Two longer runs are kept out of CI and their results are recorded in the design notes.
@@ -149,7 +154,8 @@ The repository contains the following folders.
 | `xschem/` | leaf cells, typed as `CELL.net` and turned into `CELL.sch` by `schgen.py` |
 | `spice/` | `dhv_core` (amplifier, trim DAC, bias), `dhv_sh` (the macro), `dhv_cal_io` (logic bridge) |
 | `rtl/` | calibration logic `dhv_cal.sv` |
-| `benches/` | ngspice testbenches, the held-sample spectrum script and the yield sample script |
+| `flow/` | OpenROAD flow of the calibration logic: run script, design settings, SDC, tracks and corner report |
+| `benches/` | ngspice testbenches, the held-sample spectrum script, the yield sample script and the flow bench |
 | `layout/` | Magic script of the hold amplifier, its GDS fix, the layout view and the own rule measurements |
 | `signoff/` | sign-off configurations (macro, drawn amplifier, crossings), the locked limits and the pending list |
 | `yield/` | the yield configuration and its locked limits |
