@@ -233,6 +233,11 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    d_cosim with Icarus maps vector ports most significant bit first, so the output vector is wired code[5]
    down to code[0].
 
+3.4 Late cal_done reported as missing
+   The logic bench first read each search result two cycles after the expected cal_done edge. A calibration that
+   started two cycles late then finished on the very edge of the check, and was reported as never done instead of
+   late. The result is now read five cycles after the expected edge, so a late cal_done is reported with its time.
+
 4 Benches
 =========
 
