@@ -20,7 +20,7 @@ rstart  starts cal_start 50
 save v(outp) v(outn) v(clk) v(cal_done) v(half) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 save v(vocm) v(xdut.xanalog.sp) v(xdut.xanalog.sn) v(xdut.xanalog.a1) v(xdut.xanalog.a2)
 save v(xdut.xanalog.xs3.boot) v(xdut.xanalog.xrst.boot)
-tran 0.5n 31u
+tran 0.5n 31u 0 5n
 
 * calibration must have run: cal_done in time, trim pins moved before it
 let threshold = v(half)[0]

@@ -92,6 +92,9 @@ let loop_cal = (ac1.tvc * tic - 1) / (ac1.tvc + tic + 2)
 let loop_hold = (ac1.tvh * tih - 1) / (ac1.tvh + tih + 2)
 let cal_db = db(loop_cal)
 let cal_deg = 180 / pi * cph(loop_cal)
+let hold_db = db(loop_hold)
+let hold_deg = 180 / pi * cph(loop_hold)
+wrdata loop_cm.dat cal_db cal_deg hold_db hold_deg
 meas ac ugf_hz when cal_db=0 fall=1
 meas ac phase_deg find cal_deg at=ugf_hz
 let ugf_mhz = ugf_hz / 1e6

@@ -16,7 +16,7 @@ eop     inpo cm ramp 0 0.5
 eon     inno cm ramp 0 -0.5
 xo      inpo inno clko outpo outno vdd 0 dhv_comp
 
-.tran 0.02n 1220n 0 0.05n
+.tran 0.02n 1220n 0 0.2n
 
 * ============================================================================
 * input-referred offset, the ramp value at the first high decision

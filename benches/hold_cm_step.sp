@@ -44,7 +44,7 @@ cloadnr outnr 0 1p
 cloadps outps 0 1p
 cloadns outns 0 1p
 
-.tran 0.1n 600n 0 0.2n
+.tran 0.1n 600n 0 1n
 .meas tran cm60     find par('(v(outps)+v(outns))/2-v(vocms)') at=360n
 .meas tran cm_err60_mv param='abs(cm60)*1e3'
 .meas tran cm_err60_signed_mv param='cm60*1e3'

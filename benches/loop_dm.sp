@@ -66,6 +66,7 @@ let ti = -ileft / iright
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata loop_dm.dat loop_db loop_deg
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=ugf_hz
 let ugf_mhz = ugf_hz / 1e6

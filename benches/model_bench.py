@@ -17,10 +17,10 @@ PERIOD = 200e-9
 HOLD_READ = 60e-9
 
 # ---- input sequences ------------------------------------------------------------
-# Two warm-up samples, a fitting part whose first hold is the full-scale step
+# A warm-up sample, a fitting part whose first hold is the full-scale step
 # for the settling fit, then the shared sequence that model_match judges.
-WARM_UP = [0.0, 0.0]
-FITTING = [0.4, -0.4, 0.2, -0.2, 0.3, -0.3, 0.1, 0.0, -0.1]
+WARM_UP = [0.0]
+FITTING = [0.4, -0.4, 0.2, -0.2, 0.0]
 SHARED = list(np.round(np.random.default_rng(5).uniform(-0.4, 0.4, 16), 4))
 
 RECORD_LENGTH = 4096
@@ -102,7 +102,8 @@ def main():
             raise BenchError(f"trim step of {step_mv:.4g} mV")
 
         # ---- code that the model's calibration finds -------------------------------
-        parameters = {"VOCM": vocm, "OFFSET": offset, "TRIM_STEP": step_mv * 1e-3, "A3": a3}
+        # A 0.5 ns output step keeps the reads at 60 ns on the model's time grid.
+        parameters = {"VOCM": vocm, "OFFSET": offset, "TRIM_STEP": step_mv * 1e-3, "A3": a3, "TIME_STEP": 0.5}
         calibration, _ = run_model(root, folder, "model_calibration", parameters, [])
         code = int(calibration["code"])
 
@@ -110,7 +111,7 @@ def main():
         levels = WARM_UP + FITTING + SHARED
         replace = trim_replacements(code) + [
             (r"^vdiff\s+drive\s+0\s+pwl\(.*\)$", level_source(levels)),
-            (r"^tran 0\.1n 5u$", f"tran 0.1n {stop_time(len(levels)):.4e}"),
+            (r"^tran 1n 5u$", f"tran 1n {stop_time(len(levels)):.4e}"),
         ]
         text = deck(root / "benches/model_tran.sp", root, header, netlist, replace)
         simulate("model_tran", text, folder)
@@ -125,11 +126,11 @@ def main():
         hold_offset = hold_offset_total - (offset + code * step_mv * 1e-3)
         edge = falling_edges(time, clock, vdd / 2)[first]
         window = (time >= edge) & (time <= edge + HOLD_READ)
-        tau, slew, _ = fit_settling((time[window] - edge) * 1e9, difference[window], held[first])
+        delay, tau, slew, settling_rms = fit_settling((time[window] - edge) * 1e9, difference[window], held[first])
         cm_error = float(np.mean(held_common[first:]))
 
         # ---- the model on the shared sequence and on the record --------------------------
-        parameters.update({"GAIN_ERROR": gain - 1, "HOLD_OFFSET": hold_offset, "TAU": tau, "SLEW": slew,
+        parameters.update({"GAIN_ERROR": gain - 1, "HOLD_OFFSET": hold_offset, "DELAY": delay, "TAU": tau, "SLEW": slew,
                            "CM_ERROR": cm_error})
         phase = 2 * np.pi * RECORD_CYCLES * np.arange(RECORD_LENGTH) / RECORD_LENGTH
         record = RECORD_AMPLITUDE * np.sin(phase + 0.3)
@@ -150,8 +151,10 @@ def main():
     print(f"hold_offset_mv = {hold_offset * 1e3:.6f}")
     print(f"gain_error_pct = {(gain - 1) * 100:.6f}")
     print(f"a3_per_v2 = {a3:.6e}")
+    print(f"delay_ns = {delay:.4f}")
     print(f"tau_ns = {tau:.4f}")
     print(f"slew_v_per_us = {slew * 1e3:.4f}")
+    print(f"settling_fit_rms_mv = {settling_rms * 1e3:.4f}")
     print(f"cm_error_mv = {cm_error * 1e3:.4f}")
     print(f"cal_done_us = {found['done_us']:.4f}")
     return 0

@@ -46,16 +46,17 @@ def fit_transfer(x, y):
 
 # ---- settling -----------------------------------------------------------------
 
-def settled(start, target, t, tau, slew):
-    """Slew at `slew` until the remaining step is slew * tau, then settle with tau.
+def settled(start, target, t, tau, slew, delay=0.0):
+    """Hold from start to target: after `delay`, slew at `slew` until the
+    remaining step is slew * tau, then settle with tau.
 
-    The same equations as the model's, t from the start of hold.
+    The same equations as the model's, t from the falling clock edge.
     """
-    t = np.asarray(t, dtype=float)
+    t = np.asarray(t, dtype=float) - delay
     step = target - start
     knee = slew * tau
     if abs(step) <= knee:
-        value = target - step * np.exp(-t / tau)
+        value = target - step * np.exp(-np.maximum(t, 0) / tau)
     else:
         sign = np.sign(step)
         lead = (abs(step) - knee) / slew
@@ -63,34 +64,43 @@ def settled(start, target, t, tau, slew):
     return np.where(t <= 0, start, value)
 
 
-def fit_settling(t, value, target, taus=None, slews=None):
-    """Time constant and slew rate whose settled() curve fits a hold, least squares.
+def fit_settling(t, value, target, delays=None):
+    """Delay, time constant and slew rate whose settled() curve fits a hold, least squares.
 
-    t runs from the start of hold and value is the differential output over
-    it; the curve starts at value[0] and ends at target. A coarse grid is
-    searched and then refined twice around its best point.
+    t runs from the falling clock edge and value is the differential output
+    over the hold; the curve starts at value[0] and ends at target. For each
+    delay of a grid, tau and slew are searched on a coarse grid refined around
+    its best point; the best delay is then refined the same way.
     """
     t, value = _checked(t, value, least=8)
     if np.any(np.diff(t) <= 0):
         raise FitError("time does not rise")
     if abs(target - value[0]) < 1e-3:
         raise FitError("the hold makes no step to fit")
-    taus = np.geomspace(0.05, 50.0, 61) if taus is None else np.asarray(taus, dtype=float)
-    slews = np.geomspace(1e-3, 10.0, 61) if slews is None else np.asarray(slews, dtype=float)
+    delays = np.arange(0.0, 6.01, 0.25) if delays is None else np.asarray(delays, dtype=float)
 
-    def cost(tau, slew):
-        return np.mean((settled(value[0], target, t, tau, slew) - value) ** 2)
+    def cost(delay, tau, slew):
+        return np.mean((settled(value[0], target, t, tau, slew, delay) - value) ** 2)
 
-    best = None
-    for _ in range(3):
-        costs = np.array([[cost(tau, slew) for slew in slews] for tau in taus])
-        row, column = np.unravel_index(np.argmin(costs), costs.shape)
-        best = taus[row], slews[column], costs[row, column]
-        tau_ratio = taus[min(row + 1, taus.size - 1)] / taus[max(row - 1, 0)]
-        slew_ratio = slews[min(column + 1, slews.size - 1)] / slews[max(column - 1, 0)]
-        taus = best[0] * np.geomspace(tau_ratio ** -0.5, tau_ratio ** 0.5, 21)
-        slews = best[1] * np.geomspace(slew_ratio ** -0.5, slew_ratio ** 0.5, 21)
-    return best[0], best[1], float(np.sqrt(best[2]))
+    def search(delay):
+        taus = np.geomspace(0.05, 50.0, 31)
+        slews = np.geomspace(1e-3, 10.0, 31)
+        for _ in range(4):
+            costs = np.array([[cost(delay, tau, slew) for slew in slews] for tau in taus])
+            row, column = np.unravel_index(np.argmin(costs), costs.shape)
+            found = costs[row, column], delay, taus[row], slews[column]
+            tau_ratio = taus[min(row + 1, taus.size - 1)] / taus[max(row - 1, 0)]
+            slew_ratio = slews[min(column + 1, slews.size - 1)] / slews[max(column - 1, 0)]
+            taus = found[2] * np.geomspace(tau_ratio ** -0.5, tau_ratio ** 0.5, 11)
+            slews = found[3] * np.geomspace(slew_ratio ** -0.5, slew_ratio ** 0.5, 11)
+        return found
+
+    coarse = min((search(delay) for delay in delays), key=lambda found: found[0])
+    step = delays[1] - delays[0] if delays.size > 1 else 0.0
+    fine = min((search(delay) for delay in coarse[1] + np.linspace(-step / 2, step / 2, 5)),
+               key=lambda found: found[0])
+    best = min(coarse, fine, key=lambda found: found[0])
+    return best[1], best[2], best[3], float(np.sqrt(best[0]))
 
 
 # ---- comparison ---------------------------------------------------------------

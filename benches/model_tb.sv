@@ -11,9 +11,11 @@ module model_tb;
   parameter real OFFSET      = 0.0;
   parameter real TRIM_STEP   = 0.6e-3;
   parameter real HOLD_OFFSET = 0.0;
+  parameter real DELAY       = 2.0;
   parameter real TAU         = 2.0;
   parameter real SLEW        = 0.05;
   parameter real CM_ERROR    = 0.0;
+  parameter real TIME_STEP   = 0.1;
   parameter real HOLD_READ   = 60.0;
 
   localparam real PERIOD = 200.0;
@@ -35,9 +37,11 @@ module model_tb;
     .OFFSET      (OFFSET),
     .TRIM_STEP   (TRIM_STEP),
     .HOLD_OFFSET (HOLD_OFFSET),
+    .DELAY       (DELAY),
     .TAU         (TAU),
     .SLEW        (SLEW),
-    .CM_ERROR    (CM_ERROR)
+    .CM_ERROR    (CM_ERROR),
+    .TIME_STEP   (TIME_STEP)
   ) dut (.*);
 
   // ---- clock, high for track ------------------------------------------------

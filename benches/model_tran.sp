@@ -40,7 +40,7 @@ cloadn  outn  0  1p
 
 .control
 save v(outp) v(outn) v(clk) v(vocm)
-tran 0.1n 5u
+tran 1n 5u
 let difference = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2 - v(vocm)
 wrdata model_tran.dat difference common v(clk)

@@ -83,7 +83,7 @@ cpc2    pc2 0 1.1p
 cqc1    qc1 0 0.2p
 cqc2    qc2 0 0.2p
 
-.tran 0.1n 27u 0 0.5n
+.tran 0.1n 27u 0 2n
 
 * ============================================================================
 * on-resistance, clocked and after 26 us held

@@ -49,7 +49,7 @@ xdut    inp inn outp outn vocm ib clk cal_mode amp_rst comp_clk dec
 cloadp  outp 0 1p
 cloadn  outn 0 1p
 
-.tran 0.1n 1600n 0 0.2n
+.tran 0.1n 1600n 0 1n
 
 * settling of the stretched hold
 .meas tran held60   find par('v(outp)-v(outn)') at=1360n

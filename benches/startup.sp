@@ -30,7 +30,7 @@ cloadn  outn   0  1p
 
 .control
 save v(ramp) v(vocm) v(outp) v(outn) v(xdut.xanalog.a1) v(xdut.xanalog.a2) v(xdut.xanalog.vr1)
-tran 10n 120u
+tran 10n 120u 0 100n
 let read = v(ramp)[0] + 10u
 let first_error = 500 * (v(xdut.xanalog.a1) + v(xdut.xanalog.a2)) - 1000 * v(xdut.xanalog.vr1)
 let output_error = 500 * (v(outp) + v(outn)) - 1000 * v(vocm)

@@ -118,7 +118,7 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    sample misses.
 
 1.10 Common-mode loops at 35 to 40 deg after the first repair
-   Loop 1 came closest to -1 at 30 MHz in hold at ff_cold (|T| = -3.5 dB, -145 deg). Its phase showed a second
+   Loop 1 came closest to -1 at 30 MHz in hold at ff_cold (\|T\| = -3.5 dB, -145 deg). Its phase showed a second
    pole near 25 MHz, which is the cmo1 node: XMD7 carried 8 uA into the gates of XMK1, XMK2 and its own, about
    0.3 pF. XMD5 and XMD6 now carry 16 uA, and XMD7 and XMD8 are twice as wide, so the loop gain is unchanged and
    the pole is higher (loop 1 from 34.5 to 41.2 deg at ff_cold with this change alone).
@@ -133,29 +133,29 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The loop figures come from `signoff sim` runs of the final schematic, the others from the same schematic
    before the XCE1 bottom plate was added to XCW9.
 
-   ======================  =========  ==========  =========
-   figure                  corner     before      after
-   ======================  =========  ==========  =========
-   loop_cm1.pm_deg         tt         39.5        51.6
-   loop_cm1.pm_deg         ss_cold    40.1        51.6
-   loop_cm1.pm_deg         ff_cold    34.5        50.7
-   loop_cm1.pm_deg         ss_hot     44.4        53.1
-   loop_cm1.pm_deg         ff_hot     43.0        52.9
-   loop_cm2.pm_deg         tt         39.9        52.6
-   loop_cm2.pm_deg         ss_cold    37.6        52.0
-   loop_cm2.pm_deg         ff_cold    37.3        51.2
-   loop_cm2.pm_deg         ss_hot     43.5        54.1
-   loop_cm2.pm_deg         ff_hot     42.4        52.1
-   hold_cm_step.over       tt         29.9 %      14.0 %
-   hold_cm_step.over       ss_cold    27.8 %      12.0 %
-   hold_cm_step.over       ff_cold    38.5 %      17.0 %
-   hold_cm_step.err60      ss_cold    2.7 mV      9.1 mV
-   ol.output_cm_error_mv   ss_cold    4.9 mV      5.9 mV
-   ol.output_cm_error_mv   ff_hot     -13.7 mV    -13.1 mV
-   settle.vocm_err_mv      ss_cold    5.0 mV      21.0 mV
-   settle.vocm_err_mv      ss_cold    1.7 to      16.8 to
-                           10 samples 12.7 mV     33.3 mV
-   ======================  =========  ==========  =========
+   ======================  ==========  ==========  =========
+   figure                  corner      before      after
+   ======================  ==========  ==========  =========
+   loop_cm1.pm_deg         tt          39.5        51.6
+   loop_cm1.pm_deg         ss_cold     40.1        51.6
+   loop_cm1.pm_deg         ff_cold     34.5        50.7
+   loop_cm1.pm_deg         ss_hot      44.4        53.1
+   loop_cm1.pm_deg         ff_hot      43.0        52.9
+   loop_cm2.pm_deg         tt          39.9        52.6
+   loop_cm2.pm_deg         ss_cold     37.6        52.0
+   loop_cm2.pm_deg         ff_cold     37.3        51.2
+   loop_cm2.pm_deg         ss_hot      43.5        54.1
+   loop_cm2.pm_deg         ff_hot      42.4        52.1
+   hold_cm_step.over       tt          29.9 %      14.0 %
+   hold_cm_step.over       ss_cold     27.8 %      12.0 %
+   hold_cm_step.over       ff_cold     38.5 %      17.0 %
+   hold_cm_step.err60      ss_cold     2.7 mV      9.1 mV
+   ol.output_cm_error_mv   ss_cold     4.9 mV      5.9 mV
+   ol.output_cm_error_mv   ff_hot      -13.7 mV    -13.1 mV
+   settle.vocm_err_mv      ss_cold     5.0 mV      21.0 mV
+   settle.vocm_err_mv      ss_cold     1.7 to      16.8 to
+                           10 samples  12.7 mV     33.3 mV
+   ======================  ==========  ==========  =========
 
    In the tree with the old transmission gates the output common mode in the settle bench was 15 to 21 mV low
    at ss_cold after this change, because the outputs were not reset in track (note 2.5) and the large cmo2 swing
@@ -269,6 +269,36 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    copies of the core, one as in calibration and one in the hold network with the phi2 switches closed, and
    reports the worse margin. In hold the opened network can have a right-half-plane pole, so the margin there is
    the closest approach of the return ratio to -1 (2 asin(dmin/2)), which never exceeds the phase margin.
+
+4.6 CI CPU time 291 minutes
+   The CI run of commit f6e16cd took 291 CPU minutes against an aim of 200, 206 of them in the fifteen runs of the
+   cal deck. ngspice caps its time step at the print step of a tran line unless a maximum step is given, so the
+   cal deck's 0.5 ns print step forced about 62,000 of its 91,000 points through calibration, where the phases
+   are parked and the circuit is quiet. The function, startup, refsw, settle, hold_cm_step and comp_offset
+   decks had the same cap or an explicit one finer than their figures need. Each now gives a maximum step of its
+   own, and reltol stays 1e-4 in every deck. The figures before and after, from single runs of the CI's
+   run decks at one thread (cal, function) or `signoff sim` runs of the working tree (the rest), are given in
+   the table below.
+
+   ============  ===========  ==========================  ======================  ======================  ============
+   deck          step (ns)    figure                      before                  after                   run time
+   ============  ===========  ==========================  ======================  ======================  ============
+   cal           0.5 to 5     offset_signed_mv, tt        -0.198815               -0.198852               781 to 450 s
+   function      0.5 to 2     sfdr_db, tt                 102.83                  110.31                  1357 to 1128 s
+   startup       10 to 100    err_mv, tt, three runs      2.81624, 2.81615,       2.81624, 2.81615,       about 70 to 20 s
+                                                          2.81623                 2.81623
+   settle        0.2 to 1     err_mv, memory_mv, tt       0.00057, 0.0076         0.00234, 0.0100         65 to 34 s
+   settle        0.2 to 1     err_mv, memory_mv, ss_cold  0.00010, 0.0021         0.00055, 0.0110         73 to 39 s
+   hold_cm_step  0.2 to 1     overshoot_pct, ff_cold      25.399                  25.458                  47 to 26 s
+   refsw         0.5 to 2     ron_max_ohm, tt             464.78                  464.67                  about 45 to 14 s
+   comp_offset   0.05 to 0.2  sigma over 20 samples, tt   5.28504 mV              5.28496 mV              about 14 to 11 s
+   ============  ===========  ==========================  ======================  ======================  ============
+
+   The settle figures move by up to 10 uV, against a limit of 800 uV. The function bench's SFDR moves by 7.5 dB
+   at 103 to 110 dB, which shows that the simulator's own error sets the spurs at that level; the figure is
+   judged against 66 dB. A maximum step of 20 ns in cal (530 s) and of 50 ns in caltest (62 s against 44 s)
+   were slower and were not kept. reltol 1e-3 (448 s in cal) and KLU (693 s at 1e-4) were tried on the cal deck
+   and not kept, so that the accuracy setting stays the same in every deck.
 
 5 Layout
 ========
@@ -393,3 +423,19 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    sign-off tool's advice to count port budgets from the mean clock arrival, with the SDC sourced again after
    the clock tree, is not followed: the logic has no configuration of kind block whose timing check would judge
    them, and the port paths here keep more than 48 ns of slack.
+
+8 Model
+=======
+
+8.1 Settling fit off by 30 mV
+   The first model settled from the falling clk edge, and the fit of its slew and time constant to the
+   transistors' full-scale hold left an rms error of 25 to 37 mV at every corner. The transistors' hold starts
+   about 3.6 ns after the edge, once rst_o has opened and phi2 has closed. The model now waits a fitted DELAY
+   before it slews, and at tt the fit gives 3.6 ns, 51.7 V/us and 2.40 ns with an rms error of 9.1 mV, the rest
+   being the amplifier's small overshoot. The held values 60 ns into hold do not depend on it: model.match_mv
+   read 0.0115 mV at tt with and without the delay.
+
+8.2 Transistor record of the model bench
+   The model bench's transient first ran with a 0.1 ns step (55,000 forced points over 5.5 us) and took about 7
+   minutes at tt. With a 1 ns maximum step it took 128 s, and the held values moved by at most 3.9 uV. The
+   bench now runs 22 holds (one warm-up, five for the fit, sixteen shared) instead of 27.

@@ -10,6 +10,7 @@ module dhv_sh_model #(
   parameter real OFFSET      = 0.0,      // V, offset that calibration sees
   parameter real TRIM_STEP   = 0.6e-3,   // V of held offset per code
   parameter real HOLD_OFFSET = 0.0,      // V, held offset calibration can't see
+  parameter real DELAY       = 2.0,      // ns, clk falling to the start of hold
   parameter real TAU         = 2.0,      // ns, small-signal settling
   parameter real SLEW        = 0.05,     // V/ns, differential
   parameter real CM_ERROR    = 0.0,      // V, output common mode against VOCM
@@ -67,10 +68,11 @@ module dhv_sh_model #(
     return (1.0 + GAIN_ERROR) * vs + A3 * vs * vs * vs + trimmed(code) + HOLD_OFFSET;
   endfunction
 
-  // Slew at SLEW until the remaining step is SLEW * TAU, then settle with
-  // TAU; the slope is continuous at the change.
-  function automatic real settled(input real from, input real to, input real t);
-    real step, knee, lead;
+  // From DELAY after the edge, slew at SLEW until the remaining step is
+  // SLEW * TAU, then settle with TAU; the slope is continuous at the change.
+  function automatic real settled(input real from, input real to, input real since_edge);
+    real t, step, knee, lead;
+    t = since_edge - DELAY;
     step = to - from;
     knee = SLEW * TAU;
     if (t <= 0.0)

@@ -50,11 +50,16 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(value[0], -0.05, places=12)
         self.assertAlmostEqual(value[1], -0.4 + 0.1 * np.exp(-(20.0 - lead) / 2.0), places=12)
 
-    def test_fit_recovers_tau_and_slew(self):
+    def test_delay_holds_the_start(self):
+        value = mf.settled(0.1, 0.3, [1.0, 2.0, 4.0], tau=2.0, slew=1.0, delay=2.0)
+        np.testing.assert_allclose(value, [0.1, 0.1, 0.3 - 0.2 * np.exp(-1.0)], rtol=1e-12)
+
+    def test_fit_recovers_delay_tau_and_slew(self):
         t = np.linspace(0, 60, 601)
         for target in (0.4, -0.4):
-            record = mf.settled(0.0, target, t, tau=2.5, slew=0.04)
-            tau, slew, rms = mf.fit_settling(t, record, target)
+            record = mf.settled(0.0, target, t, tau=2.5, slew=0.04, delay=1.5)
+            delay, tau, slew, rms = mf.fit_settling(t, record, target)
+            self.assertAlmostEqual(delay, 1.5, delta=0.01)
             self.assertAlmostEqual(tau / 2.5, 1, delta=0.02)
             self.assertAlmostEqual(slew / 0.04, 1, delta=0.02)
             self.assertLess(rms, 1e-4)
