@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 FUNCTION := build/signoff/dhavek.sim.function/spec/function/tt
 
-.PHONY: all netlists schematics layout rules plot-layout sim flow check test signoff yield crossings clean
+.PHONY: all netlists schematics layout rules plot-layout sim flow check test signoff yield crossings datasheet clean
 
 all: netlists rtl
 
@@ -69,6 +69,14 @@ yield: all layout
 
 crossings: all layout
 	signoff run signoff/crossings/dhavek-crossings.toml
+
+# ---- datasheet tables and curves from a signoff run -------------------------
+DATASHEET_RUN   ?= build/signoff/dhavek
+DATASHEET_LABEL ?= the signoff run of commit $(shell git rev-parse --short HEAD)
+
+datasheet:
+	python3 doc/characteristics.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
+	python3 doc/datasheet_plots.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
 
 # ---- checks -----------------------------------------------------------------
 test:

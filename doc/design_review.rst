@@ -142,8 +142,8 @@ following table.
 |     | function bench gives 35.5 dB SFDR there   |          |                                               |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
 | F2  | Both common-mode loops ring in the hold   | serious  | The common-mode loops redesigned together in  | pm_cm_first_stage and pm_cm_output as the |
-|     | network: output CM, Cs, input CM, tail    |          | the hold network (section 6 and the design    | worse of calibration and hold; hold_cm_   |
-|     | and a1/a2 form a positive path. Hold      |          | notes)                                        | error, hold_cm_overshoot                  |
+|     | network: output CM, Cs, input CM, tail    |          | the hold network (section 6 and the design    | worse of calibration and hold;            |
+|     | and a1/a2 form a positive path. Hold      |          | notes)                                        | hold_cm_error, hold_cm_overshoot          |
 |     | margins 24 to 37 deg by the modulus       |          |                                               |                                           |
 |     | margin; a 20 mV vocm step overshoots 32   |          |                                               |                                           |
 |     | to 44 %                                   |          |                                               |                                           |
@@ -198,7 +198,7 @@ named.
 |     | pole on cmg2 takes loop 1 in hold to      |          |                                               |                                           |
 |     | -14 deg                                   |          |                                               |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
-| V3  | Loop 2's gain rises again from 60 to 160  | serious  | The high-frequency path removed              | loop_cm2 prints the closest approach in   |
+| V3  | Loop 2's gain rises again from 60 to 160  | serious  | The high-frequency path removed               | loop_cm2 prints the closest approach in   |
 |     | MHz, so the closest approach to -1 is     |          |                                               | hold (hold_closest)                       |
 |     | 0.52 even in calibration (30 deg)         |          |                                               |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+

@@ -1,0 +1,206 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   Dhavek sample-and-hold macro datasheet
+.. ----------------------------------------------------------------------------
+
+==================================================
+Dhavek fully differential sample-and-hold, SG13G2
+==================================================
+
+1 Description
+=============
+
+Dhavek is a fully differential sample-and-hold macro for a 12-bit SAR converter on IHP SG13G2 at 1.2 V. It
+samples at 5 MS/s with bottom-plate timing on 1 pF cap_cmim per side and flips the capacitors around a two-stage
+Miller amplifier in hold, driving the converter's 1 pF per side. The summing-node and reset switches have boosted
+gates referenced to vocm, so they stay on at mid-rail at 1.08 V. At power-up the macro measures its own amplifier
+offset with a StrongARM comparator and sets a signed 6-bit trim code in a current DAC on the first-stage nodes.
+
+The block diagram is shown below.
+
+::
+
+            200R        phi1              Cs 1 pF
+  inp  ---/\/\/---[ bootsw ]--- xp ---------||--------- sp ---[ refsw phi1e ]--- vocm
+                                |                        |
+                    [ bootsw phi2 ]                       |    +-------------------------+
+                                |                        +--->| in-               outp |---+--- outp  1 pF
+                               outp                           |      dhv_core           |   |
+                                                         +--->| in+               outn |---+--- outn  1 pF
+  inn  (mirror image: xn, sn on in+, phi2 to outn) ------+    | dhv_amp  dhv_trim  bias |   |
+                                                              +----------+--------------+   |
+                                                    rst_o: outp-outn, a1-a2 |  trim[5:0]    |
+  clk ------> dhv_phase --> phi1e phi1 phi2 rst_o                           |               v
+  reset, cal_start --> dhv_cal (SystemVerilog) --> trim[5:0], cal_done <----+--- dhv_comp <-+
+  ib   ------> dhv_bias --> amplifier and trim DAC currents
+
+2 Pins
+======
+
+The macro dhv_sh has the pins listed in the following table.
+
+=========  =========  ================================================================================
+pin        direction  description
+=========  =========  ================================================================================
+inp, inn   input      differential input, 0.6 V common mode, 0.8 Vppd full scale, 200 ohm per side
+outp, outn output     held differential output into 1 pF per side, common mode at vocm
+vocm       input      output common mode and amplifier reset level, 0.6 V; the trim divider draws 1.5 uA
+ib         input      reference current, 10 uA drawn out of the pin
+clk        input      5 MHz, 50 % duty, high for track
+reset      input      active high, asserted asynchronously, released on a rising clk edge inside
+cal_start  input      a rising edge, or a high level at the reset release, starts calibration
+cal_done   output     asserted one clk cycle after the final code is on the trim pins
+trim[5:0]  output     trim code in two's complement, held from cal_done until reset
+vdd, vss   supply     1.08 to 1.32 V, vss at 0 V
+=========  =========  ================================================================================
+
+3 Timing
+========
+
+3.1 Sampling
+   The macro tracks while clk is high. On the falling edge phi1e opens the summing-node switches first, then phi1
+   opens the input switches, and phi2 flips the capacitors onto the outputs. The hold starts about 3.6 ns after
+   the falling edge at tt (model bench, fitted delay) and the output is valid from 60 ns after that edge until
+   clk rises. At the rising edge rst_o shorts the outputs together and the first-stage nodes as well, so the
+   converter must take its sample before that edge. The valid window is 60 to 100 ns after the falling edge at
+   5 MHz.
+
+3.2 Calibration
+   While reset is held the summing nodes sit at vocm and the amplifier is shorted, whatever clk does. Reset is
+   released on a rising clk edge through a two-stage synchroniser. A cal_start raised with the release, or a
+   pulse of any width after it, starts the search, which takes six decisions of 4 reset, 16 integrate and 1
+   compare cycles. cal_done rises 129 cycles (25.8 us) after a cal_start on the release edge, and the code and
+   cal_done then hold until reset, a second cal_start included. In the cal bench, with reset released at 1 us,
+   cal_done rises at 26.8 us at every corner (limit 28 us). The input may run during calibration, because the
+   input switches are open while the amplifier integrates its offset.
+
+4 Electrical characteristics
+============================
+
+Every row of the specification and of the project is listed in the following table, with its limit, its value at
+the nominal tt run and its worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the
+row has them, its fixed-seed mismatch samples. The last column names what was simulated: the macro with the drawn
+amplifier's capacitance extraction and the other cells from their schematics, the schematics alone, the real-number
+model with parameters from the same corner's transistor runs, or the logic in Icarus and OpenROAD. The table is
+generated by doc/characteristics.py from the run named in its first line.
+
+.. include:: characteristics.rst
+
+The loop margins are read twice. In the calibration configuration the summing nodes sit at vocm and the margin is
+read at the crossover. In the hold network the summing nodes float on Cs, the opened network can have a
+right-half-plane pole, and the margin is 2 asin(dmin/2), where dmin is the closest approach of the return ratio to
+-1. The row takes the worse of the two. hold_cm_overshoot is not met (section 9).
+
+5 Model
+=======
+
+model/dhv_sh_model.sv is a real-number SystemVerilog model for the chip's simulations. It contains the calibration
+logic rtl/dhv_cal.sv itself, decides each comparison from the sign of the trimmed offset, and holds
+
+   vout = (1 + g) vs + a3 vs^3 + vos + code step + vhold
+
+where vs is the differential input at the falling clk edge, vos the amplifier offset that calibration sees, step
+the trim step and vhold the held offset that calibration cannot see (switch charge). After a delay the output
+slews at the slew rate until the remaining step is slew times tau, then settles with tau. In track it returns to
+zero differential with tau, since the outputs are shorted at the rising clk edge. The output common mode is vocm
+plus its error. The parameters are listed in the following table.
+
+===========  ======  ===============================================================
+parameter    unit    taken from
+===========  ======  ===============================================================
+OFFSET       V       closed-loop DC sweep of dhv_core at code 0, at vdiff = 0
+TRIM_STEP    V       same deck, codes -32 and +31
+A3           1/V2    odd cubic fit of the closed-loop DC sweep, -0.4 to 0.4 V
+GAIN_ERROR           line fit of five held values of the macro's transient
+HOLD_OFFSET  V       the same fit, less OFFSET + code TRIM_STEP
+DELAY, TAU   ns      least-squares fit of a full-scale hold
+SLEW         V/ns    the same fit
+CM_ERROR     V       mean output common mode 60 ns into hold, against vocm
+===========  ======  ===============================================================
+
+The model bench (benches/model_bench.py) runs these decks at each corner, runs the model's calibration to find the
+code, runs the transistors at that code on one warm-up, five fitting and sixteen shared held samples, and then runs
+the model on the same sequence and on a coherent 4096-sample record of a 0.8 Vppd sine at 2039/4096 of the clock.
+model.match_mv is the largest difference of the sixteen shared held values, and model.sfdr_db the SFDR of the
+record. The parameters found at each corner are listed in the following table.
+
+.. include:: model_parameters.rst
+
+6 Noise
+=======
+
+The held noise is an estimate, because ngspice has no periodic noise analysis. The noise bench adds the kT/C of
+the sampling capacitors to a .noise run of the hold phase, and gives the value of noise in section 4 (a stretch
+row of 200 uV rms).
+
+7 Supply and common-mode rejection
+==================================
+
+The rejection bench holds 0.2 V differential in three macros side by side: one as usual, one on a supply 10 mV
+higher, and one with the input common mode 50 mV higher. The differences of the held values 60 ns into the third
+hold give the static rejection of the held output, listed in the following table.
+
+.. include:: rejection.rst
+
+8 Yield
+=======
+
+make yield runs 200 fixed-seed mismatch samples at 1.08 V, slow, -40 C. Each sample finds its trim code by DC and
+then runs the settle transient at that code. On commit 1f46012 all 200 samples met settling (0.8 mV), hold memory
+(0.8 mV) and trimmed offset (1.5 mV), a share of 1.0 against the stretch row of 0.97. Sample 74 read 21.4 mV of
+output common mode against the 20 mV of output_cm, and eight more read 17 to 19 mV; that figure is not part of the
+yield row, and it stays on the pending list.
+
+9 Open items
+============
+
+Items not met are listed in the following table; signoff/pending holds the same items.
+
+=================  =========================================================================================
+item               state
+=================  =========================================================================================
+hold_cm_overshoot  25.5 % at ff_cold against 20 % after three attempts; a slow hump from the output loop's lag
+                   doublet, not ringing, with both common-mode loops at 52 deg or more
+output_cm, yield   one of 200 yield samples at 21.4 mV of output common mode, ss_cold
+=================  =========================================================================================
+
+10 Layout
+=========
+
+The hold amplifier is drawn by layout/dhv_amp.tcl in Magic. It is 64.4 x 173.2 um (11,157 um2) with 705 fF of
+wiring capacitance. The input pair is a common-centroid quad with dummies, the loads, sinks and sense pairs are
+interdigitated, the Miller and averager capacitors are placed symmetrically, and the cell has guard rings and
+substrate ties, with every port labelled on metal. signoff/dhv_amp.toml holds the drawn amplifier at zero DRC
+errors and an LVS match, and the project's own measurements of LU.b and of the wide-metal spacing rules find no
+violation. The other cells are not drawn yet.
+
+.. image:: plots/dhv_amp_layout.png
+
+11 Planted faults
+=================
+
+Each planted fault is a patch that the sign-off run applies to a copy of the project. The faults and what catches
+them are listed in the following table.
+
+=======================  ===========  =================================================  =====================
+fault                    block        slip                                               caught by
+=======================  ===========  =================================================  =====================
+trim_msb_polarity        dhv_trim     MSB steered by trim[5] instead of its inverse      trim_monotonic
+amp_bias_quarter         dhv_bias     amplifier branch copied from the trim branch,      sfdr (model)
+                                      2.5 uA instead of 10 uA
+request_cleared_by_sync  dhv_cal      start request pipe cleared by reset_sync           logic_bench
+amp_layout_slip          dhv_amp      XM4 cascode sources routed onto the c1 track       lvs (dhv_amp.toml)
+=======================  ===========  =================================================  =====================
+
+12 Curves
+=========
+
+The curves below are drawn by doc/datasheet_plots.py and benches/held_spectrum.py from the runs named in their
+titles.
+
+.. image:: plots/function.png
+
+.. image:: plots/settling.png
+
+.. image:: plots/loop_gains.png
+
+.. image:: plots/offset_trim.png
