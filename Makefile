@@ -71,11 +71,16 @@ crossings: all layout
 	signoff run signoff/crossings/dhavek-crossings.toml
 
 # ---- datasheet tables and curves from a signoff run -------------------------
+# The rejection bench has no row, so signoff run leaves it out; it runs here.
 DATASHEET_RUN   ?= build/signoff/dhavek
 DATASHEET_LABEL ?= the signoff run of commit $(shell git rev-parse --short HEAD)
+REJECTION_RUN   := build/signoff/dhavek.sim.rejection
 
-datasheet:
-	python3 doc/characteristics.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
+datasheet: all layout
+	signoff sim signoff/dhavek.toml rejection --out $(REJECTION_RUN)
+	python3 doc/characteristics.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" \
+	    --rejection $(REJECTION_RUN) \
+	    --rejection-label "signoff sim of the rejection bench, commit $$(git rev-parse --short HEAD)"
 	python3 doc/datasheet_plots.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
 
 # ---- checks -----------------------------------------------------------------

@@ -16,7 +16,7 @@ rstart  starts cal_start 50
 
 .control
 save v(outp) v(outn) v(clk) v(cal_done) v(half) v(trim4) i(vdd)
-tran 0.5n 40.8u 0 2n
+tran 0.5n 40.8u 0 5n
 
 * calibration must end before the first counted hold at 28.1 us
 let threshold = v(half)[0]

@@ -95,7 +95,8 @@ def main():
     try:
         # ---- closed-loop transfer, offset and trim step by DC ----------------------
         text = deck(root / "benches/model_dc.sp", root, header, netlist)
-        step_mv = figures(simulate("model_dc", text, folder), ["step_mv"])["step_mv"]
+        found = figures(simulate("model_dc", text, folder), ["step_mv", "sweep_cm_mv"])
+        step_mv, sweep_cm_mv = found["step_mv"], found["sweep_cm_mv"]
         sweep, (transfer,) = read_table(folder / "model_dc.dat", 1)
         offset, _, a3 = fit_transfer(sweep, transfer)
         if not 0.1 < step_mv < 5:
@@ -156,6 +157,7 @@ def main():
     print(f"slew_v_per_us = {slew * 1e3:.4f}")
     print(f"settling_fit_rms_mv = {settling_rms * 1e3:.4f}")
     print(f"cm_error_mv = {cm_error * 1e3:.4f}")
+    print(f"sweep_cm_mv = {sweep_cm_mv:.4f}")
     print(f"cal_done_us = {found['done_us']:.4f}")
     return 0
 

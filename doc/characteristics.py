@@ -8,6 +8,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from spice_deck import SimulationError, figures  # noqa: E402
+
 # Benches whose decks hold no amplifier simulate schematics only; the model,
 # logic and flow benches are named by what they run.
 SOURCE = {
@@ -94,18 +98,11 @@ def table(configuration, values_path, run):
 
 
 def printed(path, names):
-    """Figures that a bench printed into its log, the last value of each."""
-    found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip().isidentifier():
-            try:
-                found[words[0].strip()] = float(words[1].split()[0])
-            except (ValueError, IndexError):
-                continue
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise TableError(f"{path}: no {', '.join(missing)}")
+    """Figures that a bench printed into its log, in the order named."""
+    try:
+        found = figures(Path(path).read_text(errors="replace"), names)
+    except SimulationError as error:
+        raise TableError(f"{path}: {error}") from None
     return [found[name] for name in names]
 
 
@@ -144,6 +141,9 @@ def main(argv):
     parser = argparse.ArgumentParser(description="datasheet tables of every row, the rejection and the model")
     parser.add_argument("run", type=Path, help="the run's folder, such as build/signoff/dhavek")
     parser.add_argument("--label", required=True, help="the run's name, such as 'the CI run of 1a2b3c4'")
+    parser.add_argument("--rejection", type=Path, required=True,
+                        help="the rejection bench's run folder, from signoff sim, which CI does not run")
+    parser.add_argument("--rejection-label", required=True, help="that run's name")
     parser.add_argument("--config", type=Path, default=Path("signoff/dhavek.toml"))
     parser.add_argument("--out", type=Path, default=Path("doc/characteristics.rst"))
     arguments = parser.parse_args(argv)
@@ -153,7 +153,7 @@ def main(argv):
         print(f"characteristics: {error}", file=sys.stderr)
         return 1
     try:
-        extra = {"rejection.rst": rejection(arguments.run, arguments.label),
+        extra = {"rejection.rst": rejection(arguments.rejection, arguments.rejection_label),
                  "model_parameters.rst": model_parameters(arguments.run, arguments.label)}
     except (TableError, OSError) as error:
         print(f"characteristics: {error}", file=sys.stderr)

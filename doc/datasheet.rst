@@ -38,20 +38,21 @@ The block diagram is shown below.
 
 The macro dhv_sh has the pins listed in the following table.
 
-=========  =========  ================================================================================
-pin        direction  description
-=========  =========  ================================================================================
-inp, inn   input      differential input, 0.6 V common mode, 0.8 Vppd full scale, 200 ohm per side
-outp, outn output     held differential output into 1 pF per side, common mode at vocm
-vocm       input      output common mode and amplifier reset level, 0.6 V; the trim divider draws 1.5 uA
-ib         input      reference current, 10 uA drawn out of the pin
-clk        input      5 MHz, 50 % duty, high for track
-reset      input      active high, asserted asynchronously, released on a rising clk edge inside
-cal_start  input      a rising edge, or a high level at the reset release, starts calibration
-cal_done   output     asserted one clk cycle after the final code is on the trim pins
-trim[5:0]  output     trim code in two's complement, held from cal_done until reset
-vdd, vss   supply     1.08 to 1.32 V, vss at 0 V
-=========  =========  ================================================================================
+==========  =========  ================================================================================
+pin         direction  description
+==========  =========  ================================================================================
+inp, inn    input      differential input, 0.6 V common mode, 0.8 Vppd full scale, 200 ohm per side
+outp, outn  output     held differential output into 1 pF per side, common mode at vocm
+vocm        input      output common mode and amplifier reset level, 0.6 V; the trim divider draws 1.5 uA
+ib          input      reference current, 10 uA drawn out of the pin
+clk         input      5 MHz, 50 % duty, high for track
+reset       input      active high, asserted asynchronously, released on a rising clk edge inside
+cal_start   input      a rising edge, or a high level at the reset release, starts calibration
+cal_done    output     asserted one clk cycle after the final code is on the trim pins
+trim[5:0]   output     trim code in two's complement, held from cal_done until reset
+vdd, vss    supply     1.08 to 1.32 V, vss at 0 V
+==========  =========  ================================================================================
+
 
 3 Timing
 ========
@@ -137,7 +138,8 @@ row of 200 uV rms).
 
 The rejection bench holds 0.2 V differential in three macros side by side: one as usual, one on a supply 10 mV
 higher, and one with the input common mode 50 mV higher. The differences of the held values 60 ns into the third
-hold give the static rejection of the held output, listed in the following table.
+hold give the static rejection of the held output, listed in the following table. The bench has no row, so the
+sign-off run leaves it out, and `make datasheet` runs it at the five corners.
 
 .. include:: rejection.rst
 
@@ -161,6 +163,8 @@ item               state
 hold_cm_overshoot  25.5 % at ff_cold against 20 % after three attempts; a slow hump from the output loop's lag
                    doublet, not ringing, with both common-mode loops at 52 deg or more
 output_cm, yield   one of 200 yield samples at 21.4 mV of output common mode, ss_cold
+amp_bias_quarter   planted fault caught at ss_hot, but at ss_cold the faulted circuit has no usable operating
+                   point, and the sign-off run counts that as an error rather than a catch
 =================  =========================================================================================
 
 10 Layout
@@ -185,8 +189,9 @@ them are listed in the following table.
 fault                    block        slip                                               caught by
 =======================  ===========  =================================================  =====================
 trim_msb_polarity        dhv_trim     MSB steered by trim[5] instead of its inverse      trim_monotonic
-amp_bias_quarter         dhv_bias     amplifier branch copied from the trim branch,      sfdr (model)
-                                      2.5 uA instead of 10 uA
+amp_bias_quarter         dhv_bias     amplifier branch copied from the trim branch,      sfdr (model) at ss_hot,
+                                      2.5 uA instead of 10 uA                            a miss (section 9)
+refsw_boost_cap_small    dhv_refsw    boost capacitor 24 fF instead of 0.2 pF            model_match (model)
 request_cleared_by_sync  dhv_cal      start request pipe cleared by reset_sync           logic_bench
 amp_layout_slip          dhv_amp      XM4 cascode sources routed onto the c1 track       lvs (dhv_amp.toml)
 =======================  ===========  =================================================  =====================

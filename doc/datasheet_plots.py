@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -14,22 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from held_spectrum import DataError, falling_edges, read_table  # noqa: E402
 from model_fit import settled  # noqa: E402
+from spice_deck import SimulationError, figures  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
 def printed(path, names):
-    """Figures a bench printed into its log, the last value of each."""
-    found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DataError(f"{path}: no {', '.join(missing)}")
-    return found
+    """Figures a bench printed into its log."""
+    return figures(Path(path).read_text(errors="replace"), names)
 
 
 def pyplot():
@@ -140,7 +131,7 @@ def main(argv):
         settling(arguments.run, arguments.corner, arguments.label, arguments.out / "settling.png")
         loop_gains(arguments.run, arguments.corner, arguments.label, arguments.out / "loop_gains.png")
         offsets(arguments.run, arguments.label, arguments.out / "offset_trim.png")
-    except (DataError, OSError, KeyError) as error:
+    except (DataError, SimulationError, OSError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -276,15 +276,14 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    cal deck's 0.5 ns print step forced about 62,000 of its 91,000 points through calibration, where the phases
    are parked and the circuit is quiet. The function, startup, refsw, settle, hold_cm_step and comp_offset
    decks had the same cap or an explicit one finer than their figures need. Each now gives a maximum step of its
-   own, and reltol stays 1e-4 in every deck. The figures before and after, from single runs of the CI's
-   run decks at one thread (cal, function) or `signoff sim` runs of the working tree (the rest), are given in
-   the table below.
+   own. The figures before and after, from single runs of the CI's run decks at one thread (cal, function) or
+   `signoff sim` runs of the working tree (the rest), are given in the table below.
 
    ============  ===========  ==========================  ======================  ======================  ============
    deck          step (ns)    figure                      before                  after                   run time
    ============  ===========  ==========================  ======================  ======================  ============
    cal           0.5 to 5     offset_signed_mv, tt        -0.198815               -0.198852               781 to 450 s
-   function      0.5 to 2     sfdr_db, tt                 102.83                  110.31                  1357 to 1128 s
+   function      0.5 to 5     sfdr_db, tt                 102.83                  103.53                  1357 to 1010 s
    startup       10 to 100    err_mv, tt, three runs      2.81624, 2.81615,       2.81624, 2.81615,       about 70 to 20 s
                                                           2.81623                 2.81623
    settle        0.2 to 1     err_mv, memory_mv, tt       0.00057, 0.0076         0.00234, 0.0100         65 to 34 s
@@ -294,11 +293,16 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    comp_offset   0.05 to 0.2  sigma over 20 samples, tt   5.28504 mV              5.28496 mV              about 14 to 11 s
    ============  ===========  ==========================  ======================  ======================  ============
 
-   The settle figures move by up to 10 uV, against a limit of 800 uV. The function bench's SFDR moves by 7.5 dB
-   at 103 to 110 dB, which shows that the simulator's own error sets the spurs at that level; the figure is
-   judged against 66 dB. A maximum step of 20 ns in cal (530 s) and of 50 ns in caltest (62 s against 44 s)
-   were slower and were not kept. reltol 1e-3 (448 s in cal) and KLU (693 s at 1e-4) were tried on the cal deck
-   and not kept, so that the accuracy setting stays the same in every deck.
+   The settle figures move by up to 10 uV, against a limit of 800 uV. The function bench's SFDR read 110.31 dB
+   with a 2 ns step (1128 s), so it moves by 7.5 dB at 103 to 110 dB, which shows that the simulator's own
+   error sets the spurs at that level; the figure is judged against 66 dB. A maximum step of 20 ns in cal (530 s) and of 50 ns in caltest (62 s against 44 s)
+   were slower and were not kept, and KLU saved 11 % in cal and was not kept.
+
+   The CI run of commit 36ee959, with these steps and the model, logic and flow benches added, took about 238
+   CPU minutes by the sum of its run times, 121 of them in cal. The cal deck now also sets reltol to 1e-3 (1e-4
+   elsewhere): at tt the held offset moved from -0.198852 to -0.198903 mV, vgt_peak_v from 1.18593 to 1.18557 V
+   and cal_done not at all, and the run took 243 s against 450 s. The comparator decides on tens of millivolts
+   after integration, so the search does not depend on the tolerance.
 
 5 Layout
 ========
@@ -439,3 +443,14 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The model bench's transient first ran with a 0.1 ns step (55,000 forced points over 5.5 us) and took about 7
    minutes at tt. With a 1 ns maximum step it took 128 s, and the held values moved by at most 3.9 uV. The
    bench now runs 22 holds (one warm-up, five for the fit, sixteen shared) instead of 27.
+
+8.3 Bias-mirror fault not counted at ss_cold
+   The planted fault amp_bias_quarter copies the trim branch of dhv_bias onto the amplifier branch, so dhv_amp
+   runs on 2.5 uA instead of 10 uA. The model bench catches it at ss_hot (model.sfdr_db 51.1 dB, model.match_mv
+   4.63 mV) and passes it at tt (68.8 dB, 0.47 mV). At ss_cold the faulted amplifier's output common mode sits
+   146 mV off vocm at zero drive, and the bench refuses figures from that operating point, so the sign-off run
+   of commit 36ee959 counted an error there rather than a catch and failed the fault. The fault stays, listed as
+   a miss in the pending list. A second circuit fault, refsw_boost_cap_small, sizes the reference switches'
+   boost capacitor at 24 fF instead of 0.2 pF; the summing-node switch then leans on its pass pair at ss_cold,
+   the held values carry a memory of the previous sample, and model.match_mv reads 9.04 mV there (0.011 mV at
+   tt) in `signoff sim` runs of the patched working tree.

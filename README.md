@@ -133,6 +133,7 @@ the klayout module, and the sign-off command `signoff`. On a fresh machine the m
 make sim      # function bench at typical: calibration, 64 held samples, SFDR, doc/plots/function.png
 make check    # own tests, netlists, amplifier layout, own rule measurements, signoff run on signoff/*.toml
 make flow     # calibration logic through the stock OpenROAD flow into build/flow, with its three figures
+make datasheet  # datasheet tables and curves from the last signoff run (DATASHEET_RUN, DATASHEET_LABEL)
 ```
 
 Two longer runs are kept out of CI and their results are recorded in the design notes.
@@ -154,10 +155,11 @@ The repository contains the following folders.
 | `xschem/` | leaf cells, typed as `CELL.net` and turned into `CELL.sch` by `schgen.py` |
 | `spice/` | `dhv_core` (amplifier, trim DAC, bias), `dhv_sh` (the macro), `dhv_cal_io` (logic bridge) |
 | `rtl/` | calibration logic `dhv_cal.sv` |
+| `model/` | real-number SystemVerilog model of the macro, `dhv_sh_model.sv` |
 | `flow/` | OpenROAD flow of the calibration logic: run script, design settings, SDC, tracks and corner report |
-| `benches/` | ngspice testbenches, the held-sample spectrum script, the yield sample script and the flow bench |
+| `benches/` | ngspice testbenches, the held-sample spectrum script, the model, logic, flow and yield command benches and their SystemVerilog testbenches |
 | `layout/` | Magic script of the hold amplifier, its GDS fix, the layout view and the own rule measurements |
 | `signoff/` | sign-off configurations (macro, drawn amplifier, crossings), the locked limits and the pending list |
 | `yield/` | the yield configuration and its locked limits |
 | `tests/` | tests of the measurement code, planted faults |
-| `doc/` | design review, design notes, plots (the layout view is drawn by `make plot-layout`, the function plot by `make sim`) |
+| `doc/` | datasheet, design review, design notes, the datasheet's table and curve generators, plots (the layout view is drawn by `make plot-layout`, the function plot by `make sim`, the other curves and tables by `make datasheet`) |
