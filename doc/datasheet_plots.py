@@ -79,8 +79,8 @@ def loop_gains(run, corner, label, target):
     upper.axhline(0, color="gray", linestyle=":")
     upper.set_ylabel("loop gain (dB)")
     upper.legend(fontsize=8)
-    upper.set_title(f"loop gains, {corner}, {label}; margins {margins['loop_dm']:.1f}, "
-                    f"{margins['loop_cm1']:.1f}, {margins['loop_cm2']:.1f} deg (worse of cal and hold)",
+    upper.set_title(f"loop gains, {corner}, {label}\nmargins {margins['loop_dm']:.1f}, {margins['loop_cm1']:.1f}, "
+                    f"{margins['loop_cm2']:.1f} deg; the CM rows take the worse of calibration and hold",
                     fontsize=8)
     lower.set_xlabel("frequency (Hz)")
     lower.set_ylabel("phase (deg)")

@@ -302,7 +302,12 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    CPU minutes by the sum of its run times, 121 of them in cal. The cal deck now also sets reltol to 1e-3 (1e-4
    elsewhere): at tt the held offset moved from -0.198852 to -0.198903 mV, vgt_peak_v from 1.18593 to 1.18557 V
    and cal_done not at all, and the run took 243 s against 450 s. The comparator decides on tens of millivolts
-   after integration, so the search does not depend on the tolerance.
+   after integration, so the search does not depend on the tolerance. Over the ten mismatch samples of the cal
+   row, the CI run of commit 5911aae differs from that of f6e16cd by at most 1.5 uV (ss_hot sample 2, 0.4607
+   against 0.4592 mV), and the cal_done times and code-hold counts are the same.
+
+   The CI run of commit 5911aae on a clean clone, with ../shared beside it and an empty HOME, took 2196 s of
+   wall time on 8 cores and 194.9 CPU minutes in its children (193.6 user, 1.3 system), against the aim of 200.
 
 5 Layout
 ========

@@ -29,18 +29,19 @@ first-stage nodes.
 
 The hold amplifier is drawn (`layout/dhv_amp.tcl`) and every bench simulates its Magic extraction (capacitance
 only). The other cells are simulated from their xschem netlists with junction areas and estimated wire loads. The
-model and the logic bench are not built yet. Rows that are not met, or not built, are listed in
-`signoff/pending`.
+real-number model (`model/dhv_sh_model.sv`) takes its parameters from transistor runs at each corner, the
+calibration logic has its own self-checking bench and reset test in Icarus, and it goes through the stock
+OpenROAD flow. Rows that are not met are listed in `signoff/pending`. The datasheet (`doc/datasheet.rst`) lists
+every row of the specification and of the project, with its typical and worst value and what was simulated.
 
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
 the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row has them, its
 fixed-seed mismatch samples. Every figure is from the `signoff run signoff/dhavek.toml` of `.ci/run` on a clean
-clone of commit f6e16cd (extracted amplifier, verdict SIGNOFF OPEN, 44 minutes on 8 cores beside a `make yield`
-run, 291 CPU minutes in all).
+clone of commit 5911aae (extracted amplifier, verdict SIGNOFF OPEN, 2196 s on 8 cores, 194.9 CPU minutes).
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0006 mV | 0.0055 mV (ff_hot) | settle |
+| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0023 mV | 0.0071 mV (ff_hot) | settle |
 | offset_trimmed (offset.trimmed_mv) | at most 1.5 mV | | 0.707 mV (ff_hot sample 10) | offset, 20 samples |
 | offset_untrimmed, stretch (offset.untrimmed_mv) | at most 20 mV | | 3.74 mV (ss_hot sample 3) | offset, 20 samples |
 | cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.605 mV (ff_hot sample 1) | cal, 2 samples |
@@ -50,18 +51,17 @@ run, 291 CPU minutes in all).
 | pm_cm_first_stage (loop_cm1.pm_deg), worse of calibration and hold | at least 50 deg | 53.5 deg | 52.8 deg (ff_cold) | loop_cm1 |
 | pm_cm_output (loop_cm2.pm_deg), worse of calibration and hold | at least 50 deg | 54.5 deg | 52.3 deg (ff_hot) | loop_cm2 |
 | startup (startup.err_mv), reset held, clk low | at most 20 mV | 2.82 mV | 12.9 mV (ff_hot) | startup, whole macro |
-| output_cm (settle.vocm_err_mv) | at most 20 mV | 1.56 mV | 13.0 mV (ff_hot) | settle |
+| output_cm (settle.vocm_err_mv) | at most 20 mV | 1.58 mV | 13.0 mV (ff_hot) | settle |
 | supply_current (function.idd_ua) | at most 1200 uA, tt | 423 uA | | function |
-| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 102.8 dB | | function |
+| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 103.5 dB | | function |
 | noise, stretch (noise.held_uv, an estimate) | at most 200 uV rms | 118 uV | 146 uV (ff_hot) | noise |
-| sfdr (model.sfdr_db) | at least 66 dB | not built | | model |
-| model_match (model.match_mv) | at most 0.5 mV | not built | | model |
-| logic_bench, logic_reset | 0 failures, 0 unknown | not built | | logic |
+| sfdr (model.sfdr_db), model with this corner's parameters | at least 66 dB | 113.5 dB | 104.0 dB (ss_hot) | model |
+| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0115 mV | 0.0129 mV (ff_hot) | model |
+| logic_bench (logic.failures), 11,222 checks | at most 0 | 0 | | logic |
+| logic_reset (logic.unknown_outputs) | at most 0 | 0 | | logic |
 | flow_slack (flow.worst_slack_ns), routed, slow and fast Liberty | at least 0 ns | 0.126 ns (fast, hold) | | flow |
 | flow_derate (flow.derate_pct) | at least 5 % | 5 % | | flow |
 | flow_violations (flow.violations) | at most 0 | 0 | | flow |
-
-The three flow rows come from a `signoff sim` run of the flow bench, not from that CI run (design notes, 7.1).
 
 The loop margins are read twice. In the calibration configuration the summing nodes sit at vocm and the margin is
 read at the crossover. In the hold network the summing nodes float on Cs, the opened network can have a
@@ -72,12 +72,12 @@ The project adds its own rows for what the design reviews found. The main ones a
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0076 mV | 0.0092 mV (ff_hot) | settle |
-| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0052, 0.0023 mV | settle, 10 samples at ss_cold |
+| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0100 mV | 0.0110 mV (ss_cold) | settle |
+| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0126, 0.0031 mV | settle, 10 samples at ss_cold |
 | output_cm_mismatch (settle.vocm_err_mv) | at most 20 mV | | 13.9 mV (ss_cold sample 4) | settle, 10 samples at ss_cold |
-| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 106.2 dB (ss_cold) | function at ss_cold |
-| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 3.22 mV | 11.8 mV (ss_cold) | hold_cm_step |
-| hold_cm_overshoot (hold_cm_step.overshoot_pct) | at most 20 % | 20.6 % | 25.4 % (ff_cold), unmet | hold_cm_step |
+| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 104.9 dB (ss_cold) | function at ss_cold |
+| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 3.21 mV | 11.8 mV (ss_cold) | hold_cm_step |
+| hold_cm_overshoot (hold_cm_step.overshoot_pct) | at most 20 % | 20.6 % | 25.5 % (ff_cold), unmet | hold_cm_step |
 | trim_supply_drift (offset_drift.supply_held_mv) | at most 1.5 mV | 0.947 mV | 0.947 mV (tt) | offset_drift |
 | cal_temperature_drift (offset_drift.held_mv) | at most 1.5 mV | 0.324 mV | 0.386 mV (ss_cold) | offset_drift |
 | startup_clock_high (startup.err_mv), clk following the supply | at most 20 mV | 2.82 mV | 12.9 mV (ff_hot) | startup, whole macro |
@@ -97,11 +97,15 @@ spacing rules (`make rules`) find no violation on it.
 
 ![hold amplifier layout](doc/plots/dhv_amp_layout.png)
 
-The held samples and their spectrum are plotted below, from the record of the function bench in the same run
-(tt, extracted amplifier, the same figures as the run of commit 9bab83c that drew it). `make sim` redraws the
-plot from a new run.
+The held samples and their spectrum are plotted below, from the record of the function bench in the same CI run
+(tt, extracted amplifier). `make sim` redraws the plot from a new run. The datasheet's other curves (settling of a
+full-scale step against the model, loop gains, offset before and after trim) come from the same run through
+`make datasheet`, and its supply and common-mode rejection from a `signoff sim` run of the rejection bench,
+which has no row and so does not run in CI.
 
 ![held samples and spectrum](doc/plots/function.png)
+
+![full-scale step, transistors and model](doc/plots/settling.png)
 
 ## 3 Pins
 
