@@ -27,6 +27,11 @@ def figures(text, names):
     return {name: found[name] for name in names}
 
 
+def figures_in(path, names):
+    """Named figures from a simulator or bench log file."""
+    return figures(Path(path).read_text(errors="replace"), names)
+
+
 def trim_pins(code):
     """Pin levels t0..t5 of a signed code, in two's complement."""
     if not -32 <= code <= 31 or code != int(code):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from spice_deck import SimulationError, figures  # noqa: E402
+from spice_deck import SimulationError, figures_in  # noqa: E402
 
 # Benches whose decks hold no amplifier simulate schematics only; the model,
 # logic and flow benches are named by what they run.
@@ -100,7 +100,7 @@ def table(configuration, values_path, run):
 def printed(path, names):
     """Figures that a bench printed into its log, in the order named."""
     try:
-        found = figures(Path(path).read_text(errors="replace"), names)
+        found = figures_in(path, names)
     except SimulationError as error:
         raise TableError(f"{path}: {error}") from None
     return [found[name] for name in names]

@@ -13,14 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from held_spectrum import DataError, falling_edges, read_table  # noqa: E402
 from model_fit import settled  # noqa: E402
-from spice_deck import SimulationError, figures  # noqa: E402
+from spice_deck import SimulationError, figures_in  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-
-
-def printed(path, names):
-    """Figures a bench printed into its log."""
-    return figures(Path(path).read_text(errors="replace"), names)
 
 
 def pyplot():
@@ -35,7 +30,7 @@ def pyplot():
 def settling(run, corner, label, target):
     folder = run / "spec" / "model" / corner
     time, (difference, _, clock) = read_table(folder / "model_tran.dat", 3)
-    parameters = printed(folder / "command.log", ["delay_ns", "tau_ns", "slew_v_per_us"])
+    parameters = figures_in(folder / "command.log", ["delay_ns", "tau_ns", "slew_v_per_us"])
     edge = falling_edges(time, clock, 0.5 * clock.max())[1]
     window = (time >= edge - 5e-9) & (time <= edge + 100e-9)
     since = (time[window] - edge) * 1e9
@@ -68,7 +63,7 @@ def loop_gains(run, corner, label, target):
     for bench, name in (("loop_cm1", "first-stage CM, calibration"), ("loop_cm2", "output CM, calibration")):
         frequency, (cal_db, cal_deg, _, _) = read_table(run / "spec" / bench / corner / "loop_cm.dat", 4)
         curves.append((name, frequency, cal_db, cal_deg))
-    margins = {bench: printed(run / "spec" / bench / corner / "run.log", ["pm_deg"])["pm_deg"]
+    margins = {bench: figures_in(run / "spec" / bench / corner / "run.log", ["pm_deg"])["pm_deg"]
                for bench in ("loop_dm", "loop_cm1", "loop_cm2")}
 
     plt = pyplot()
