@@ -57,8 +57,8 @@ clone of commit 5911aae (extracted amplifier, verdict SIGNOFF OPEN, 2196 s on 8 
 | noise, stretch (noise.held_uv, an estimate) | at most 200 uV rms | 118 uV | 146 uV (ff_hot) | noise |
 | sfdr (model.sfdr_db), model with this corner's parameters | at least 66 dB | 113.5 dB | 104.0 dB (ss_hot) | model |
 | model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0115 mV | 0.0129 mV (ff_hot) | model |
-| logic_bench (logic.failures), 11,222 checks | at most 0 | 0 | | logic |
-| logic_reset (logic.unknown_outputs) | at most 0 | 0 | | logic |
+| logic_bench (logic.failures), 11,222 checks on the model, Icarus | at most 0 | 0 | | logic |
+| logic_reset (logic.unknown_outputs), RTL in Icarus | at most 0 | 0 | | logic |
 | flow_slack (flow.worst_slack_ns), routed, slow and fast Liberty | at least 0 ns | 0.126 ns (fast, hold) | | flow |
 | flow_derate (flow.derate_pct) | at least 5 % | 5 % | | flow |
 | flow_violations (flow.violations) | at most 0 | 0 | | flow |
@@ -68,7 +68,9 @@ read at the crossover. In the hold network the summing nodes float on Cs, the op
 right-half-plane pole, and the margin is 2 asin(dmin/2), where dmin is the closest approach of the return ratio to
 -1. The row takes the worse of the two.
 
-The project adds its own rows for what the design reviews found. The main ones are listed below.
+The project adds its own rows for what the design reviews found. The main ones are listed below, from the same CI
+run of commit 5911aae. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
+others simulate the macro with the extracted amplifier.
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
@@ -92,7 +94,7 @@ The project adds its own rows for what the design reviews found. The main ones a
 
 The drawn amplifier has its own configuration, `signoff/dhv_amp.toml` (kind analog: zero DRC errors, LVS match,
 capacitance extraction, one DC row on the amplifier alone and the planted layout fault). It is 64.4 x 173.2 um
-(11,157 um2) with 705 fF of wiring capacitance. The project's own measurements of LU.b and of the wide-metal
+(11,157 um2 in the CI run of commit 5911aae) with 705 fF of wiring capacitance. The project's own measurements of LU.b and of the wide-metal
 spacing rules (`make rules`) find no violation on it.
 
 ![hold amplifier layout](doc/plots/dhv_amp_layout.png)
