@@ -308,6 +308,10 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
 
    The CI run of commit 5911aae on a clean clone, with ../shared beside it and an empty HOME, took 2196 s of
    wall time on 8 cores and 194.9 CPU minutes in its children (193.6 user, 1.3 system), against the aim of 200.
+   The same run of commit d943c5d, whose circuits and benches are those of 5911aae, took 2383 s and 212.1 CPU
+   minutes (210.7 user, 1.4 system), with the machine otherwise idle. The aim is therefore not met reliably and
+   stays on the pending list. By the sum of its run times, that run spent 80 minutes in cal, 39 in function and
+   33 in the two circuit faults, which rerun the model bench at five corners.
 
 5 Layout
 ========
