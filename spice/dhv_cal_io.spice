@@ -28,31 +28,22 @@ acal    [d_clk d_reset d_start d_dec]
 +       cal_logic
 .model  cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dhv_cal.vvp"]
 
-* digital to analog, 0.5 ns edges
+* digital to analog, 0.5 ns edges, inverted: each bridge stands for the
+* logic's inner node, and one kit inverter per pin is its output stage
 aout    [d_mode d_amp_rst d_comp_clk d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done]
-+       [mode_o amp_rst_o comp_clk_o code5_o code4_o code3_o code2_o code1_o code0_o done_o]
++       [mode_b amp_rst_b comp_clk_b code5_b code4_b code3_b code2_b code1_b code0_b done_b]
 +       cal_out
-.model  cal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
+.model  cal_out dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
 
-* output buffers, four times for the comparator clock
-xomod1  mode_b     mode_o     vdd vss sg13g2_inv_1
+* output stages, four times for the comparator clock
 xomod2  cal_mode   mode_b     vdd vss sg13g2_inv_2
-xoars1  amp_rst_b  amp_rst_o  vdd vss sg13g2_inv_1
 xoars2  amp_rst    amp_rst_b  vdd vss sg13g2_inv_2
-xoccl1  comp_clk_b comp_clk_o vdd vss sg13g2_inv_1
 xoccl2  comp_clk   comp_clk_b vdd vss sg13g2_inv_4
-xot51   code5_b    code5_o    vdd vss sg13g2_inv_1
 xot52   trim5      code5_b    vdd vss sg13g2_inv_2
-xot41   code4_b    code4_o    vdd vss sg13g2_inv_1
 xot42   trim4      code4_b    vdd vss sg13g2_inv_2
-xot31   code3_b    code3_o    vdd vss sg13g2_inv_1
 xot32   trim3      code3_b    vdd vss sg13g2_inv_2
-xot21   code2_b    code2_o    vdd vss sg13g2_inv_1
 xot22   trim2      code2_b    vdd vss sg13g2_inv_2
-xot11   code1_b    code1_o    vdd vss sg13g2_inv_1
 xot12   trim1      code1_b    vdd vss sg13g2_inv_2
-xot01   code0_b    code0_o    vdd vss sg13g2_inv_1
 xot02   trim0      code0_b    vdd vss sg13g2_inv_2
-xodon1  done_b     done_o     vdd vss sg13g2_inv_1
 xodon2  cal_done   done_b     vdd vss sg13g2_inv_2
 .ends dhv_cal_io
