@@ -17,9 +17,8 @@ vstart  starts 0 pwl(0 0 1000n 0 1000.5n {vdd} 2000n {vdd} 2000.5n 0
 rstart  starts cal_start 50
 
 * The calibration transient runs at reltol 1e-3 against 1e-4 elsewhere; the
-* held offset moved by 51 nV and the run took half the time. KLU factors
-* the matrix in less time (design notes 4.7).
-.option reltol=1e-3 klu
+* held offset moved by 51 nV and the run took half the time.
+.option reltol=1e-3
 
 .control
 save v(outp) v(outn) v(clk) v(cal_done) v(half) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

@@ -14,9 +14,6 @@ rinn    sinn  inn 200
 vstart  starts 0 pwl(0 0 1000n 0 1000.5n {vdd})
 rstart  starts cal_start 50
 
-* KLU factors the matrix in less time (design notes 4.7)
-.option klu
-
 .control
 save v(outp) v(outn) v(clk) v(cal_done) v(half) v(trim4) i(vdd)
 tran 0.5n 40.8u 0 5n

@@ -27,9 +27,6 @@ xcore   inp inn outp outn a1 a2 vr1 vocm ib t0 t1 t2 t3 t4 t5 vdd 0 dhv_core
 cloadp  outp  0  1p
 cloadn  outn  0  1p
 
-* KLU factors the matrix in less time (design notes 4.7)
-.option klu
-
 .control
 setplot const
 let high = 0

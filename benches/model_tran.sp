@@ -39,9 +39,8 @@ cloadp  outp  0  1p
 cloadn  outn  0  1p
 
 * The truncation-error tolerance at twice ngspice's default: the step count
-* fell by 18 % and the held values moved by at most 1.7 uV. KLU factors the
-* matrix in less time (design notes 4.7).
-.option trtol=14 klu
+* fell by 18 % and the held values moved by at most 1.7 uV (design notes 4.7).
+.option trtol=14
 
 .control
 save v(outp) v(outn) v(clk) v(vocm)

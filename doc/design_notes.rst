@@ -313,6 +313,50 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    stays on the pending list. By the sum of its run times, that run spent 80 minutes in cal, 39 in function and
    33 in the two circuit faults, which rerun the model bench at five corners.
 
+4.7 CI CPU time, second pass
+   The two CI runs of 4.6 took 194.9 and 212.1 CPU minutes with the same circuits. ngspice's own counts
+   (`rusage all`) on one-thread runs of the CI's run decks at tt, on a machine shared with other runs, show
+   where the time goes. In the cal deck 89 % of the analysis time and in the model bench's transient 90 % is
+   the loading of the devices, almost all of it in the PSP model. Factoring and solving the matrix take 7 %.
+   The time therefore follows the transistor count times the Newton iterations.
+
+   ==================  ==========  ========  ========  ==========
+   deck at tt          iterations  accepted  rejected  analysis
+   ==================  ==========  ========  ========  ==========
+   cal                 89,032      20,362    5,002     208 s
+   function            344,269     76,505    28,479    879 s
+   model transient     50,327      11,921    3,258     109 s
+   ==================  ==========  ========  ========  ==========
+
+   Each change below was run on those decks, and its figures were compared with the run before it.
+
+   - Truncation-error tolerance (trtol) 14, twice the default: the model transient's iterations fell to 41,425
+     (-18 %) and its held values moved by at most 1.7 uV. cal and function did not change by 0.1 %, because
+     their steps are set by the clock edges and the maximum step. It is set in model_tran.sp only.
+   - trtol 14 with a 2 ns maximum step in the model transient: -25 %, with held values moved by 10 uV.
+     Trapezoidal integration there: -22 %, with held values moved by 9.5 uV and the fitted delay changed. Neither
+     was kept.
+   - itl4 of 30 and 40: no change in the model transient or in cal, so the rejected steps are not Newton
+     failures. A tanh clock in place of the pulse in the first 6 us of cal: 13,889 iterations against 12,347.
+     Neither was kept.
+   - KLU: the cal deck's factor and solve time fell from 13.9 to 9.9 s (2 % of the run), function ran 4 %
+     faster and the model transient 6 %, and the offset deck's eleven DC points took 6.3 s against 8.3 s at tt
+     with the same figures. In the configuration's [spice] options KLU failed two decks: ngspice has no noise
+     analysis with KLU, and offset_drift found no operating point. Set in the decks, it failed the cal deck's
+     operating point at ff_cold and the model bench's DC deck in the amp_bias_quarter fault at ss_cold (CI run
+     of commit bae0c14). It is kept in the offset deck only, whose 105 runs and its planted fault passed with it.
+   - Fewer transistors. The model transient with the schematic amplifier (40 devices) took 64 s against 102 s
+     with the drawn one (173 fingers). A redraw with 139 fingers cut the model transient by 8 % (mean of three
+     runs of each side by side) but lost an operating point, and was withdrawn (5.3).
+   - The logic's output pins each went through two kit inverters after the dac bridge. The bridge now drives
+     one inverter (inv_2, or inv_4 for the comparator clock) with inverted levels, and stands for the logic's
+     inner node. This takes 20 of the 463 transistors out of the cal and function decks.
+
+   With all of these, at tt, cal's held offset reads -0.19683 mV against -0.19890 mV and cal_done is 26.802 us
+   against 26.803 us. function reads 103.08 dB of SFDR against 103.53 dB and 424.6 uA against 423.1 uA.
+   These figures are from `signoff sim` runs of commit bae0c14 against the CI run of d943c5d. The cal run took
+   190 s against 285 s in that CI run, and the function run 763 s against 1010 s, on a machine with less load.
+
 5 Layout
 ========
 
@@ -332,6 +376,32 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    capacitor plates. The kit's KLayout deck, which the drc check runs, finds no violation there, so the report
    is taken as Magic not seeing the connection across the hierarchy. It is printed by `make layout` and not
    gated.
+
+5.3 Fewer fingers tried and withdrawn
+   The amplifier is drawn with 173 fingers, and each is a transistor of the extraction and a PSP evaluation in
+   every bench (4.7). Two redraws with fewer fingers were tried and withdrawn.
+
+   The first gave most devices the widest finger their row allowed (90 transistors). In a `signoff run` of
+   dhv_amp.toml on that working tree the amplifier alone drew 255 uA instead of 330 uA at tt, and its output
+   common mode sat 37.6 mV below vocm at tt and 94.0 mV below at ff_cold, against 20 mV. Cause: in the kit's
+   model the current per width depends on the finger width (one 4 um finger of XMB1 against two of 2 um moved
+   the supply current by 12 %), and two ratios of the amplifier rest on equal fingers. XM5 and XM6 are ten
+   10 um fingers each against the one of the replica XMR2, and every NMOS mirror of ibn uses 2 um fingers like
+   XMB1. Redrawing one group at a time on the schematic at tt showed that the output group alone moved the
+   supply current from 331 to 252 uA and the mirror group moved the output common mode by 5 mV.
+
+   The second redrew only devices whose finger width sets no ratio with another: the input pair (four 3.75 um
+   fingers each), the cascodes (two 10 um), the sense pairs (two 16 um per device) and XME4 to XME6 (two 4 um),
+   139 transistors in all. DRC, LVS and the amplifier's own rows passed, and at tt the amplifier alone drew
+   332.4 uA with its output common mode at -13.9 mV, against 331.2 uA and -13.5 mV. The model transient took
+   8 % less time. The CI run of commit bae0c14 then lost the cal run at ff_cold: the transient's operating
+   point failed in dynamic and true gmin stepping and in source stepping ("Transient op failed, timestep too
+   small"). Without KLU (4.7) the nominal run converged by source stepping and mismatch sample 2 failed in the
+   same way. With the drawn amplifier of 173 fingers, the same deck converges at once by dynamic gmin stepping.
+   More gmin or source steps, itl1 of 1000 and the logic bridges' unknown level at either rail did not help.
+   The operating point at the start of that deck has the outputs near ground and a1, a2 near 1 V, a state that
+   the transient leaves within nanoseconds, and the redraw made it harder to find. The 173-finger layout was
+   restored, with its figures, and the saving was not kept.
 
 6 Runs outside CI
 =================

@@ -215,15 +215,16 @@ row SINK n {outp outn cmg2 ibn tail} [list \
     [list XMS4 $N 2.6 0.5 5  {*}[single 5  outn cmg2 vss]]]
 
 # input pair in ABBA order with dummies, cascodes outside
-# XM1 and XM2 are four 3.75 um fingers each, an even count for an exact
-# common centroid. LVS merges the parallel fingers.
-set abba [string repeat ABBA 2]
+# XM1 and XM2 are drawn as ten 1.5 um fingers each, half the schematic's finger
+# width, because only an even finger count gives an exact common centroid.
+# LVS merges the parallel fingers.
+set abba [string repeat ABBA 5]
 row PAIR n {c1 c2 inp inn tail vcas a1 a2} [list \
-    [list XM3  $N 10   0.5 2 {*}[single 2 a1 vcas c1]] \
-    [list XDP1 $N 3.75 1   1 {*}$dummy] \
-    [list XM12 $N 3.75 1   8 {*}[interleave $abba {c1 inp} {c2 inn} tail]] \
-    [list XDP2 $N 3.75 1   1 {*}$dummy] \
-    [list XM4  $N 10   0.5 2 {*}[single 2 a2 vcas c2]]]
+    [list XM3  $N 5   0.5 4  {*}[single 4 a1 vcas c1]] \
+    [list XDP1 $N 1.5 1   1  {*}$dummy] \
+    [list XM12 $N 1.5 1   20 {*}[interleave $abba {c1 inp} {c2 inn} tail]] \
+    [list XDP2 $N 1.5 1   1  {*}$dummy] \
+    [list XM4  $N 5   0.5 4  {*}[single 4 a2 vcas c2]]]
 
 # second stage and first-stage loads
 row LOAD p {outp outn a1 a2 cmg1 vbp vr1} [list \
@@ -239,22 +240,22 @@ row LOAD p {outp outn a1 a2 cmg1 vbp vr1} [list \
 # common-mode loop loads
 row CMP p {cmo1 cmx da dv cmo2 vbp vcas} [list \
     [list XMD7 $P 4   1   4  {*}[single 4 cmo1 cmo1 vdd]] \
-    [list XME4 $P 4   1   2  {*}[single 2 da   da   vdd]] \
-    [list XME6 $P 4   1   2  {*}[single 2 cmo2 da   vdd]] \
+    [list XME4 $P 2   1   4  {*}[single 4 da   da   vdd]] \
+    [list XME6 $P 2   1   4  {*}[single 4 cmo2 da   vdd]] \
     [list XMC1 $P 2   2   1  {*}[single 1 vcas vbp  vdd]] \
-    [list XME5 $P 4   1   2  {*}[single 2 dv   dv   vdd]] \
+    [list XME5 $P 2   1   4  {*}[single 4 dv   dv   vdd]] \
     [list XMD8 $P 4   1   4  {*}[single 4 cmx  cmx  vdd]]]
 
 # common-mode sense pairs, each in ABBA order with dummies
-# Each device of a pair is two 16 um fingers.
+# XMD1 to XMD4 are drawn as four 8 um fingers each instead of two 16 um ones.
 row SENSE n {a1 a2 vr1 cmx cmo1 sa sb da dv avg vocm se} [list \
-    [list XDS1  $N 16 1 1 {*}$dummy] \
-    [list XMD12 $N 16 1 4 {*}[interleave ABBA {cmx a1} {cmo1 vr1} sa]] \
-    [list XDS2  $N 16 1 1 {*}$dummy] \
-    [list XME12 $N 16 1 4 {*}[interleave ABBA {da avg} {dv vocm} se]] \
-    [list XDS3  $N 16 1 1 {*}$dummy] \
-    [list XMD34 $N 16 1 4 {*}[interleave ABBA {cmx a2} {cmo1 vr1} sb]] \
-    [list XDS4  $N 16 1 1 {*}$dummy]]
+    [list XDS1  $N 8 1 1 {*}$dummy] \
+    [list XMD12 $N 8 1 8 {*}[interleave ABBAABBA {cmx a1} {cmo1 vr1} sa]] \
+    [list XDS2  $N 8 1 1 {*}$dummy] \
+    [list XME12 $N 8 1 8 {*}[interleave ABBAABBA {da avg} {dv vocm} se]] \
+    [list XDS3  $N 8 1 1 {*}$dummy] \
+    [list XMD34 $N 8 1 8 {*}[interleave ABBAABBA {cmx a2} {cmo1 vr1} sb]] \
+    [list XDS4  $N 8 1 1 {*}$dummy]]
 
 # bias, replica and sense tails
 row BIAS n {ibn vbp vr1 rt vcas vdd vocm sa sb se cmo2 sinkg} [list \
