@@ -14,6 +14,11 @@ rinn    sinn  inn 200
 vstart  starts 0 pwl(0 0 1000n 0 1000.5n {vdd})
 rstart  starts cal_start 50
 
+* reltol 1e-3 as in the cal deck: the run takes about 14 % less time and the
+* SFDR read 100.3 dB against 103.5 dB at 1e-4, both the simulator's own floor
+* (design notes 4.6 and 4.7)
+.option reltol=1e-3
+
 .control
 save v(outp) v(outn) v(clk) v(cal_done) v(half) v(trim4) i(vdd)
 tran 0.5n 40.8u 0 5n

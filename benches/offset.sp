@@ -26,10 +26,6 @@ xcore   inp inn outp outn a1 a2 vr1 vocm ib t0 t1 t2 t3 t4 t5 vdd 0 dhv_core
 cloadp  outp  0  1p
 cloadn  outn  0  1p
 
-* KLU factors the matrix in less time at each of the eleven DC points,
-* most of which need gmin stepping (design notes 4.7)
-.option klu
-
 .control
 * Scalars live in the const plot, which every op plot can see.
 setplot const

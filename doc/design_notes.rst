@@ -341,10 +341,12 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
      Neither was kept.
    - KLU: the cal deck's factor and solve time fell from 13.9 to 9.9 s (2 % of the run), function ran 4 %
      faster and the model transient 6 %, and the offset deck's eleven DC points took 6.3 s against 8.3 s at tt
-     with the same figures. In the configuration's [spice] options KLU failed two decks: ngspice has no noise
-     analysis with KLU, and offset_drift found no operating point. Set in the decks, it failed the cal deck's
-     operating point at ff_cold and the model bench's DC deck in the amp_bias_quarter fault at ss_cold (CI run
-     of commit bae0c14). It is kept in the offset deck only, whose 105 runs and its planted fault passed with it.
+     with the same figures. But KLU changes how ngspice finds an operating point. In the configuration's [spice]
+     options it failed two decks: ngspice has no noise analysis with KLU, and offset_drift found no operating
+     point. Set in the decks, it lost the cal deck's operating point at ff_cold and the model bench's DC deck in
+     the amp_bias_quarter fault at ss_cold (CI run of commit bae0c14). Kept in the offset deck alone, it lost
+     6 of its 105 runs ("Transient op failed") and needed ngspice's transient fallback in others (CI run of
+     commit 4214d7a). It is used nowhere.
    - Fewer transistors. The model transient with the schematic amplifier (40 devices) took 64 s against 102 s
      with the drawn one (173 fingers). A redraw with 139 fingers cut the model transient by 8 % (mean of three
      runs of each side by side) but lost an operating point, and was withdrawn (5.3).
