@@ -354,10 +354,39 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
      one inverter (inv_2, or inv_4 for the comparator clock) with inverted levels, and stands for the logic's
      inner node. This takes 20 of the 463 transistors out of the cal and function decks.
 
-   With all of these, at tt, cal's held offset reads -0.19683 mV against -0.19890 mV and cal_done is 26.802 us
-   against 26.803 us. function reads 103.08 dB of SFDR against 103.53 dB and 424.6 uA against 423.1 uA.
-   These figures are from `signoff sim` runs of commit bae0c14 against the CI run of d943c5d. The cal run took
-   190 s against 285 s in that CI run, and the function run 763 s against 1010 s, on a machine with less load.
+   - The function deck at reltol 1e-3, as the cal deck. In its first 6 us it needed 12,327 iterations against
+     21,117 at 1e-4. At tt the SFDR read 105.41 dB and at ss_cold 103.56 dB, against 103.5 and 104.9 dB at
+     1e-4 in the CI run of 5911aae: the simulator's own floor (4.6), against a limit of 66 dB. Running only
+     the calibration at 1e-3 is not possible in one run: after `stop`, `option reltol=1e-4` and `resume`,
+     ngspice ended the run with "Too many iterations without convergence".
+
+   Kept are the single output inverters, trtol 14 in model_tran.sp and reltol 1e-3 in function.sp. At tt the
+   cal deck's held offset reads -0.198897 mV against -0.198903 mV, cal_done 26.8024 us against 26.8028 us,
+   and the supply current 423.121 uA against 423.139 uA. The CI run of commit 68c4b8a on a clean clone, with ../shared beside
+   it and an empty HOME, ended SIGNOFF OPEN as before (spec 52 of 53, faults 3 of 4, both on the pending list)
+   and took 1369 s of wall time on 8 cores and 146.9 CPU minutes in its children (145.9 user, 1.1 system).
+   The sums of its run times against those of the CI run of d943c5d are given in the following table.
+
+   ============================  ======  ========  =======
+   bench or fault                runs    d943c5d   68c4b8a
+   ============================  ======  ========  =======
+   cal                           15      79.8      60.2
+   function                      2       38.5      14.4
+   offset                        105     14.8      13.9
+   refsw_boost_cap_small, model  6       17.9      13.3
+   amp_bias_quarter, model       6       14.9      10.5
+   model                         5       12.7      9.7
+   settle                        15      13.0      9.3
+   comp_offset                   20      4.2       3.1
+   phase                         5       3.1       2.5
+   all                                   223.5     155.2
+   ============================  ======  ========  =======
+
+   The times are in minutes. settle, comp_offset and phase did not change between the two commits, and ran
+   19 to 28 % faster, so part of the fall is the machine. By the work alone (cal 4 % fewer transistors,
+   function about half the iterations, the model transient 18 % fewer), d943c5d's run would have taken about
+   194 minutes of run time, or about 184 CPU minutes, against the aim of 200. The aim is met in this run, and
+   by that estimate on the slowest machine seen so far too.
 
 5 Layout
 ========

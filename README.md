@@ -37,14 +37,14 @@ every row of the specification and of the project, with its typical and worst va
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
 the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row has them, its
 fixed-seed mismatch samples. Every figure is from the `signoff run signoff/dhavek.toml` of `.ci/run` on a clean
-clone of commit 5911aae (extracted amplifier, verdict SIGNOFF OPEN, 2196 s on 8 cores, 194.9 CPU minutes).
+clone of commit 68c4b8a (extracted amplifier, verdict SIGNOFF OPEN, 1369 s on 8 cores, 146.9 CPU minutes).
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
 | hold_settling (settle.err_mv) | at most 0.8 mV | 0.0023 mV | 0.0071 mV (ff_hot) | settle |
 | offset_trimmed (offset.trimmed_mv) | at most 1.5 mV | | 0.707 mV (ff_hot sample 10) | offset, 20 samples |
 | offset_untrimmed, stretch (offset.untrimmed_mv) | at most 20 mV | | 3.74 mV (ss_hot sample 3) | offset, 20 samples |
-| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.605 mV (ff_hot sample 1) | cal, 2 samples |
+| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.604 mV (ff_hot sample 1) | cal, 2 samples |
 | cal_code_holds (cal.code_moves) | at most 0 | | 0 (every sample) | cal, 2 samples |
 | dc_gain (ol.gain_db) | at least 60 dB | 67.5 dB | 63.2 dB (ff_hot) | ol |
 | pm_differential (loop_dm.pm_deg) | at least 50 deg | 67.3 deg | 62.4 deg (ff_cold) | loop_dm |
@@ -53,10 +53,10 @@ clone of commit 5911aae (extracted amplifier, verdict SIGNOFF OPEN, 2196 s on 8 
 | startup (startup.err_mv), reset held, clk low | at most 20 mV | 2.82 mV | 12.9 mV (ff_hot) | startup, whole macro |
 | output_cm (settle.vocm_err_mv) | at most 20 mV | 1.58 mV | 13.0 mV (ff_hot) | settle |
 | supply_current (function.idd_ua) | at most 1200 uA, tt | 423 uA | | function |
-| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 103.5 dB | | function |
+| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 105.4 dB | | function |
 | noise, stretch (noise.held_uv, an estimate) | at most 200 uV rms | 118 uV | 146 uV (ff_hot) | noise |
 | sfdr (model.sfdr_db), model with this corner's parameters | at least 66 dB | 113.5 dB | 104.0 dB (ss_hot) | model |
-| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0115 mV | 0.0129 mV (ff_hot) | model |
+| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0110 mV | 0.0133 mV (ff_hot) | model |
 | logic_bench (logic.failures), 11,222 checks on the model, Icarus | at most 0 | 0 | | logic |
 | logic_reset (logic.unknown_outputs), RTL in Icarus | at most 0 | 0 | | logic |
 | flow_slack (flow.worst_slack_ns), routed, slow and fast Liberty | at least 0 ns | 0.126 ns (fast, hold) | | flow |
@@ -69,7 +69,7 @@ right-half-plane pole, and the margin is 2 asin(dmin/2), where dmin is the close
 -1. The row takes the worse of the two.
 
 The project adds its own rows for what the design reviews found. The main ones are listed below, from the same CI
-run of commit 5911aae. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
+run of commit 68c4b8a. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
 others simulate the macro with the extracted amplifier.
 
 | row | limit | typical | worst (where) | bench |
@@ -77,7 +77,7 @@ others simulate the macro with the extracted amplifier.
 | hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0100 mV | 0.0110 mV (ss_cold) | settle |
 | hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0126, 0.0031 mV | settle, 10 samples at ss_cold |
 | output_cm_mismatch (settle.vocm_err_mv) | at most 20 mV | | 13.9 mV (ss_cold sample 4) | settle, 10 samples at ss_cold |
-| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 104.9 dB (ss_cold) | function at ss_cold |
+| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 103.6 dB (ss_cold) | function at ss_cold |
 | hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 3.21 mV | 11.8 mV (ss_cold) | hold_cm_step |
 | hold_cm_overshoot (hold_cm_step.overshoot_pct) | at most 20 % | 20.6 % | 25.5 % (ff_cold), unmet | hold_cm_step |
 | trim_supply_drift (offset_drift.supply_held_mv) | at most 1.5 mV | 0.947 mV | 0.947 mV (tt) | offset_drift |
@@ -94,7 +94,7 @@ others simulate the macro with the extracted amplifier.
 
 The drawn amplifier has its own configuration, `signoff/dhv_amp.toml` (kind analog: zero DRC errors, LVS match,
 capacitance extraction, one DC row on the amplifier alone and the planted layout fault). It is 64.4 x 173.2 um
-(11,157 um2 in the CI run of commit 5911aae) with 705 fF of wiring capacitance. The project's own measurements of LU.b and of the wide-metal
+(11,157 um2 in the CI run of commit 68c4b8a) with 705 fF of wiring capacitance. The project's own measurements of LU.b and of the wide-metal
 spacing rules (`make rules`) find no violation on it.
 
 ![hold amplifier layout](doc/plots/dhv_amp_layout.png)
