@@ -353,7 +353,6 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    - The logic's output pins each went through two kit inverters after the dac bridge. The bridge now drives
      one inverter (inv_2, or inv_4 for the comparator clock) with inverted levels, and stands for the logic's
      inner node. This takes 20 of the 463 transistors out of the cal and function decks.
-
    - The function deck at reltol 1e-3, as the cal deck. In its first 6 us it needed 12,327 iterations against
      21,117 at 1e-4. At tt the SFDR read 105.41 dB and at ss_cold 103.56 dB, against 103.5 and 104.9 dB at
      1e-4 in the CI run of 5911aae: the simulator's own floor (4.6), against a limit of 66 dB. Running only
@@ -362,10 +361,11 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
 
    Kept are the single output inverters, trtol 14 in model_tran.sp and reltol 1e-3 in function.sp. At tt the
    cal deck's held offset reads -0.198897 mV against -0.198903 mV, cal_done 26.8024 us against 26.8028 us,
-   and the supply current 423.121 uA against 423.139 uA. The CI run of commit 68c4b8a on a clean clone, with ../shared beside
-   it and an empty HOME, ended SIGNOFF OPEN as before (spec 52 of 53, faults 3 of 4, both on the pending list)
-   and took 1369 s of wall time on 8 cores and 146.9 CPU minutes in its children (145.9 user, 1.1 system).
-   The sums of its run times against those of the CI run of d943c5d are given in the following table.
+   and the supply current 423.121 uA against 423.139 uA. The CI run of commit 68c4b8a on a clean clone, with
+   ../shared beside it and an empty HOME, ended SIGNOFF OPEN as before (spec 52 of 53, faults 3 of 4, both on
+   the pending list). It took 1369 s of wall time on 8 cores and 146.9 CPU minutes in its children (145.9
+   user, 1.1 system). The sums of its run times and those of the CI run of d943c5d are given in the
+   following table.
 
    ============================  ======  ========  =======
    bench or fault                runs    d943c5d   68c4b8a
@@ -383,10 +383,12 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    ============================  ======  ========  =======
 
    The times are in minutes. settle, comp_offset and phase did not change between the two commits, and ran
-   19 to 28 % faster, so part of the fall is the machine. By the work alone (cal 4 % fewer transistors,
-   function about half the iterations, the model transient 18 % fewer), d943c5d's run would have taken about
-   194 minutes of run time, or about 184 CPU minutes, against the aim of 200. The aim is met in this run, and
-   by that estimate on the slowest machine seen so far too.
+   19 to 28 % faster, so part of the fall is the machine. The function deck took 28.9 minutes at reltol 1e-4
+   in the CI run of 4214d7a, an hour before, so reltol 1e-3 halves it. Scaling d943c5d's run by the work
+   alone (cal by its 4 % fewer transistors, function by one half, the model bench and the two circuit faults by
+   18 % fewer iterations in 90 % of their time) gives about 194 minutes of run time, or about 184 CPU
+   minutes, against the aim of 200. The aim is met in this run, and by that estimate on the slowest machine
+   seen so far too.
 
 5 Layout
 ========
