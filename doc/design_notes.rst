@@ -387,8 +387,9 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    in the CI run of 4214d7a, an hour before, so reltol 1e-3 halves it. Scaling d943c5d's run by the work
    alone (cal by its 4 % fewer transistors, function by one half, the model bench and the two circuit faults by
    18 % fewer iterations in 90 % of their time) gives about 194 minutes of run time, or about 184 CPU
-   minutes, against the aim of 200. The aim is met in this run, and by that estimate on the slowest machine
-   seen so far too.
+   minutes, against the aim of 200. The same CI run of commit 96e2a48, which changed only documents, plots
+   and the pending list, ended the same way and took 1478 s and 156.5 CPU minutes (155.3 user, 1.1 system).
+   The aim is met in both runs, and by that estimate on the slowest machine seen so far too.
 
 5 Layout
 ========
