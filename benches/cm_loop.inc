@@ -70,7 +70,7 @@ if (abs(cal_cm_mv) gt 100) | (abs(hold_cm_mv) gt 100) | (abs(hold_first_mv) gt 1
   quit 1
 end
 
-ac dec 40 1k 1g
+ac dec 40 10 1g
 let tvc = -v(brko_cal) / v(brkg_cal)
 let tvh = -v(brko_hold) / v(brkg_hold)
 
@@ -78,7 +78,7 @@ alter @vinjc[acmag] = 0
 alter @iinjc[acmag] = 1
 alter @vinjh[acmag] = 0
 alter @iinjh[acmag] = 1
-ac dec 40 1k 1g
+ac dec 40 10 1g
 let iright = -i(vinjc)
 let tic = -(iright - 1) / iright
 let iright = -i(vinjh)

@@ -28,6 +28,11 @@ xdut    inp inn outp outn vocm ib clk reset cal_start cal_done
 cloadp  outp   0  1p
 cloadn  outn   0  1p
 
+* reltol 1e-3 as in the cal deck. At 1e-4 the run at ff_hot with a 1 us ramp
+* stopped when ngspice stepped back behind the co-simulated logic's time
+* (time reversal in the Icarus shim) just after reset crossed its threshold.
+.option reltol=1e-3
+
 .control
 save v(ramp) v(vocm) v(outp) v(outn) v(xdut.xanalog.a1) v(xdut.xanalog.a2) v(xdut.xanalog.vr1)
 tran 10n 120u 0 100n

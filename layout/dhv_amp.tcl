@@ -247,12 +247,13 @@ row CMP p {cmo1 cmx da dv cmo2 vbp vcas} [list \
     [list XMD8 $P 4   1   4  {*}[single 4 cmx  cmx  vdd]]]
 
 # common-mode sense pairs, each in ABBA order with dummies
-# XMD1 to XMD4 are drawn as four 8 um fingers each instead of two 16 um ones.
+# XMD1 to XMD4 are drawn as four 8 um fingers each instead of two 16 um ones,
+# XME1 and XME2 as four 2 um fingers each.
 row SENSE n {a1 a2 vr1 cmx cmo1 sa sb da dv avg vocm se} [list \
     [list XDS1  $N 8 1 1 {*}$dummy] \
     [list XMD12 $N 8 1 8 {*}[interleave ABBAABBA {cmx a1} {cmo1 vr1} sa]] \
     [list XDS2  $N 8 1 1 {*}$dummy] \
-    [list XME12 $N 8 1 8 {*}[interleave ABBAABBA {da avg} {dv vocm} se]] \
+    [list XME12 $N 2 0.5 8 {*}[interleave ABBAABBA {da avg} {dv vocm} se]] \
     [list XDS3  $N 8 1 1 {*}$dummy] \
     [list XMD34 $N 8 1 8 {*}[interleave ABBAABBA {cmx a2} {cmo1 vr1} sb]] \
     [list XDS4  $N 8 1 1 {*}$dummy]]
@@ -271,24 +272,40 @@ row BIAS n {ibn vbp vr1 rt vcas vdd vocm sa sb se cmo2 sinkg} [list \
     [list XME8 $N 2.2 1   1 {*}[single 1 cmo2 sinkg vss]] \
     [list XMD6 $N 1.6 1   4 {*}[single 4 sb   ibn   vss]]]
 
+# slow common-mode pair in ABBA order with dummies, its tail and the XME8 replica
+# XMF1 and XMF2 are drawn as two 4 um fingers each.
+row SLOWN n {df avg yslow vocm sf ibn ref8} [list \
+    [list XMG2  $N 2.2 1  1 {*}[single 1 ref8 ref8 vss]] \
+    [list XDF1  $N 4   2  1 {*}$dummy] \
+    [list XMF12 $N 4   2  4 {*}[interleave ABBA {df avg} {yslow vocm} sf]] \
+    [list XDF2  $N 4   2  1 {*}$dummy] \
+    [list XMF3  $N 1   12 1 {*}[single 1 sf ibn vss]]]
+
+# slow mirror in ABBA order, gate capacitor and slow source
+# XMF4 and XMF5 are drawn as two 1 um fingers each, XMG1 as four 4 um fingers.
+row SLOWP p {df yslow ref8} [list \
+    [list XMF45 $P 1   8  4 {*}[interleave ABBA {df df} {yslow df} vdd]] \
+    [list XMF6  $P 12  12 1 {*}[single 1 vdd yslow vdd]] \
+    [list XMG1  $P 4   2  4 {*}[single 4 ref8 yslow vdd]]]
+
 # averager and sink resistors
 set resL 25.0
 set yb $ycursor
 set yc [expr {$yb + 1.4 + $resL / 2.0}]
 set yt [expr {2 * $yc - $yb}]
-channel RES [expr {$yt + 0.9}] {outp outn avg sinkg ibn da vdd cmo2}
+channel RES [expr {$yt + 0.9}] {outp outn avg sinkg ref8 da vdd cmo2}
 set x [meander XRA1 1   $resL 6 -12.1 $yc outp avg]
 meander XRA2 1   $resL 6 $x $yc avg outn
-meander XRE1 0.5 23.75 8 16.0 $yc sinkg ibn
+meander XRE1 0.5 23.75 8 16.0 $yc sinkg ref8
 lappend rings n $yb $yt
 set ycursor [expr {$top(RES) + 0.9}]
 
 # averager, loop and sink capacitors, above the resistors
 set smallY [expr {$ycursor + 3.0 + 7.65}]
-lassign [mim XCA1 11.5 -23.0 $smallY -1 avg   -26.0 outp -20.0] avg1Y outp2Y
-lassign [mim XCD  11.5  -8.0 $smallY -1 da    -11.0 vdd   -5.0] daY vddY
-lassign [mim XCE1 14.1   8.0 $smallY -1 sinkg   5.0 cmo2  11.0] sinkgY cmo2Y
-lassign [mim XCA2 11.5  23.0 $smallY -1 avg    26.0 outn  20.0] avg2Y outn2Y
+lassign [mim XCA1 14.0 -23.1  $smallY -1 avg   -26.1  outp -20.1] avg1Y outp2Y
+lassign [mim XCD  11.5  -8.15 $smallY -1 da    -11.15 vdd  -5.15] daY vddY
+lassign [mim XCE1 14.1   6.85 $smallY -1 sinkg   3.85 cmo2  9.85] sinkgY cmo2Y
+lassign [mim XCA2 14.0  23.1  $smallY -1 avg    26.1  outn  20.1] avg2Y outn2Y
 
 # ---- spines -----------------------------------------------------------------------------
 spine c1    -18.0 $c1Y PAIR
@@ -309,18 +326,21 @@ spine cmo2   28.0 CMP BIAS RES
 spine sa    -22.0 SENSE BIAS
 spine sb     22.0 SENSE BIAS
 spine se      1.5 SENSE BIAS
-spine vocm   -1.5 SENSE BIAS
-spine avg     0.0 SENSE RES
-spine ibn   -28.0 SINK BIAS RES
+spine vocm   -1.5 SENSE BIAS SLOWN
+spine avg     0.0 SENSE SLOWN RES
+spine ibn   -28.0 SINK BIAS SLOWN
 spine sinkg  21.0 BIAS RES
-spine outp  -20.0 $outp2Y RES
-spine outn   20.0 $outn2Y RES
-spine avg   -26.0 $avg1Y RES
-spine avg    26.0 $avg2Y RES
-spine da    -11.0 $daY RES
-spine vdd    -5.0 $vddY RES
-spine sinkg   5.0 $sinkgY RES
-spine cmo2   11.0 $cmo2Y RES
+spine df    -16.0 SLOWN SLOWP
+spine yslow  16.0 SLOWN SLOWP
+spine ref8   12.0 SLOWN SLOWP RES
+spine outp  -20.1 $outp2Y RES
+spine outn   20.1 $outn2Y RES
+spine avg   -26.1 $avg1Y RES
+spine avg    26.1 $avg2Y RES
+spine da    -11.15 $daY RES
+spine vdd    -5.15 $vddY RES
+spine sinkg   3.85 $sinkgY RES
+spine cmo2   9.85 $cmo2Y RES
 
 # ---- supply rings and straps ---------------------------------------------------------------
 set railL [expr {$XL - 0.9}]

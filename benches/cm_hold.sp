@@ -1,0 +1,51 @@
+* Dhavek output common mode at the end of hold
+* ----------------------------------------------------------------------------
+* cm_hold.sp   output common mode over two full-scale holds
+* ----------------------------------------------------------------------------
+.include spice/dhv_sh.spice
+
+* supplies and references
+vdd     vdd  0  {vdd}
+vocm    vocm 0  {vocm}
+iib     ib   0  {ibias}
+
+* clock, 5 MHz, seven track and hold cycles
+vclk    clks 0  pulse({vdd} 0 99.75n 0.5n 0.5n 99.5n 200n)
+rclk    clks clk 50
+
+* full-scale samples of alternating sign, changed in mid-hold
+vinp    sinp 0  pulse({vocm+0.2} {vocm-0.2} 149.5n 1n 1n 199n 400n)
+vinn    sinn 0  pulse({vocm-0.2} {vocm+0.2} 149.5n 1n 1n 199n 400n)
+rinp    sinp inp 200
+rinn    sinn inn 200
+
+* logic pins parked, code 0
+vcal    cal_mode 0 0
+vrst    amp_rst  0 0
+vcclk   comp_clk 0 0
+vtrim   tz 0 0
+
+* macro and converter load
+xdut    inp inn outp outn vocm ib clk cal_mode amp_rst comp_clk dec
++       tz tz tz tz tz tz vdd 0 dhv_sh_analog
+cloadp  outp 0 1p
+cloadn  outn 0 1p
+
+* The slow common-mode path settles over about a microsecond from the
+* operating point, so the holds read are the last four of seven, as in the
+* settle deck. reltol 1e-3 moves the figures by under 0.01 mV.
+.option reltol=1e-3
+.tran 0.1n 1400n 0 5n
+
+* common mode at the end of each hold
+.param vocm_ref={vocm}
+.meas tran cm4 find par('(v(outp)+v(outn))/2') at=799.5n
+.meas tran cm5 find par('(v(outp)+v(outn))/2') at=999.5n
+.meas tran cm6 find par('(v(outp)+v(outn))/2') at=1199.5n
+.meas tran cm7 find par('(v(outp)+v(outn))/2') at=1399.5n
+.meas tran cmerr4_mv param='(cm4-vocm_ref)*1e3'
+.meas tran cmerr5_mv param='(cm5-vocm_ref)*1e3'
+.meas tran cmerr6_mv param='(cm6-vocm_ref)*1e3'
+.meas tran cmerr7_mv param='(cm7-vocm_ref)*1e3'
+.meas tran vocm_err_mv param='max(max(abs(cmerr4_mv), abs(cmerr5_mv)), max(abs(cmerr6_mv), abs(cmerr7_mv)))'
+.end
