@@ -13,6 +13,10 @@ package logic_tb_timing;
   localparam int  DECISIONS       = 6;
   localparam int  DECISION_CYCLES = 4 + 16 + 1;
 
+  localparam real HELD_TOLERANCE  = 20e-6;
+  localparam real TRACK_TOLERANCE = 10e-6;
+  localparam real CM_TOLERANCE    = 1e-6;
+
   // The search starts once the request has crossed its two flops and the
   // synchroniser has let the state machine go; cal_done follows the final
   // code by one cycle. A request seen on the release edge gives 129 cycles,
@@ -172,10 +176,6 @@ module output_check
   input logic [5:0] trim
 );
 
-  localparam real HELD_TOLERANCE  = 20e-6;
-  localparam real TRACK_TOLERANCE = 10e-6;
-  localparam real CM_TOLERANCE    = 1e-6;
-
   function automatic real held_value(input real vs, input int code);
     return (1.0 + GAIN_ERROR) * vs + A3 * vs * vs * vs + OFFSET + code * TRIM_STEP + HOLD_OFFSET;
   endfunction
@@ -211,6 +211,63 @@ module output_check
       logic_tb.check(magnitude(difference - held * $exp(-1.0)) < 0.03 * magnitude(held) + 5e-6,
                      $sformatf("%s: %.4f mV one TAU into track from %.4f mV", name, difference * 1e3, held * 1e3));
     end
+  end
+
+endmodule
+
+// ---- outputs parked at the common mode ---------------------------------------------
+module park_check
+  import logic_tb_timing::*;
+#(
+  parameter string GROUP    = "",
+  parameter int    INDEX    = 0,
+  parameter real   VOCM     = 0.6,
+  parameter real   CM_ERROR = 0.0,
+  parameter real   FROM     = 0.0,
+  parameter real   UNTIL    = 0.0
+) (
+  input real outp,
+  input real outn
+);
+
+  localparam real SAMPLE_STEP = 0.5;
+
+  initial begin
+    string name;
+    real   difference;
+    real   common;
+    real   worst_difference;
+    real   worst_common;
+    real   difference_at;
+    real   common_at;
+
+    name = $sformatf("%s[%0d]", GROUP, INDEX);
+    worst_difference = 0.0;
+    worst_common     = 0.0;
+    difference_at    = FROM;
+    common_at        = FROM;
+
+    #(FROM - $realtime);
+    while ($realtime < UNTIL) begin
+      difference = magnitude(outp - outn);
+      common     = magnitude((outp + outn) / 2.0 - VOCM - CM_ERROR);
+      if (difference > worst_difference) begin
+        worst_difference = difference;
+        difference_at    = $realtime;
+      end
+      if (common > worst_common) begin
+        worst_common = common;
+        common_at    = $realtime;
+      end
+      #(SAMPLE_STEP);
+    end
+
+    logic_tb.check(worst_difference < TRACK_TOLERANCE,
+                   $sformatf("%s: %.4f mV at %.3f us, parked from %.3f us to %.3f us", name, worst_difference * 1e3,
+                             difference_at / 1e3, FROM / 1e3, UNTIL / 1e3));
+    logic_tb.check(worst_common < CM_TOLERANCE,
+                   $sformatf("%s: common mode %.4f mV off at %.3f us while parked", name, worst_common * 1e3,
+                             common_at / 1e3));
   end
 
 endmodule
@@ -680,6 +737,247 @@ module logic_tb;
       .comp_clk (comp_clk),
       .trim     (trim),
       .cal_done (cal_done)
+    );
+  end
+
+  // ---- reset and cal_mode during hold ----------------------------------------------------
+  // 0: reset 40 ns into a hold
+  // 1: reset 10 ns before the hold ends, slower amplifier
+  // 2: cal_mode alone, forced on the model's net 40 ns into a hold and
+  //    released 30 ns into the second hold after
+  // The logic raises cal_mode without reset only on a rising clk edge, so
+  // unit 2 reaches the model's cal_mode path by force.
+  localparam int  BREAK_UNITS   = 3;
+  localparam int  BREAK_RELEASE = 5;
+  localparam int  BREAK_EDGE    = 10;
+  localparam int  SETTLE_TAUS   = 12;
+
+  function automatic real break_at(input int index);
+    return BREAK_EDGE * PERIOD + PERIOD / 2.0 + (index == 1 ? 90.0 : 40.0);
+  endfunction
+
+  // Reset is released four edges after the break and cal_mode falls two
+  // edges later. The forced cal_mode is released in a hold, which must then
+  // stay parked until the next falling edge.
+  function automatic real break_release(input int index);
+    return index == 2 ? (BREAK_EDGE + 2) * PERIOD + PERIOD / 2.0 + 30.0 : (BREAK_EDGE + 4) * PERIOD - LEAD;
+  endfunction
+
+  function automatic int resume_edge(input int index);
+    return index == 2 ? BREAK_EDGE + 3 : BREAK_EDGE + 6;
+  endfunction
+
+  for (genvar i = 0; i < BREAK_UNITS; i++) begin : break_hold
+    localparam real BREAK_VOCM  = i == 1 ? 0.65 : VOCM;
+    localparam real GAIN_ERROR  = i == 1 ? -3e-3 : -1.5e-3;
+    localparam real A3          = i == 1 ? -6e-3 : -4e-3;
+    localparam real OFFSET      = (i == 1 ? 7.2 : -3.4) * 0.6e-3;
+    localparam real TRIM_STEP   = 0.6e-3;
+    localparam real HOLD_OFFSET = i == 1 ? -0.25e-3 : 0.2e-3;
+    localparam real TAU         = i == 1 ? 3.0 : 2.0;
+    localparam real SLEW        = i == 1 ? 0.03 : 0.05;
+    localparam real CM_ERROR    = i == 1 ? 5e-3 : 2e-3;
+    localparam real LEVEL       = i == 1 ? -0.35 : (i == 2 ? 0.27 : 0.4);
+    localparam real BREAK_AT    = break_at(i);
+    localparam real RELEASE_AT  = break_release(i);
+    localparam int  RESUME_EDGE = resume_edge(i);
+
+    logic       reset_pin;
+    real        inp;
+    real        inn;
+    real        outp;
+    real        outn;
+    logic [5:0] trim;
+    logic       cal_done;
+
+    initial begin
+      string name;
+      real   held;
+      real   expected;
+
+      name = $sformatf("break_hold[%0d]", i);
+      inp = BREAK_VOCM + LEVEL / 2.0;
+      inn = BREAK_VOCM - LEVEL / 2.0;
+      reset_pin = 1'b1;
+      #(BREAK_RELEASE * PERIOD - LEAD);
+      reset_pin = 1'b0;
+
+      // settled hold just ahead of the break
+      #(BREAK_AT - 1.0 - $realtime);
+      held = outp - outn;
+      expected = (1.0 + GAIN_ERROR) * LEVEL + A3 * LEVEL * LEVEL * LEVEL + OFFSET + $signed(trim) * TRIM_STEP
+                 + HOLD_OFFSET;
+      check(magnitude(held - expected) < HELD_TOLERANCE,
+            $sformatf("%s: held %.4f mV ahead of the break, expected %.4f mV", name, held * 1e3, expected * 1e3));
+
+      #1.0;
+      if (i == 2)
+        force dut.cal_mode = 1'b1;
+      else
+        reset_pin = 1'b1;
+
+      // one time constant after the break
+      #(BREAK_AT + TAU + 0.01 - $realtime);
+      held = outp - outn;
+      check(magnitude(held - expected * $exp(-1.0)) < 0.03 * magnitude(expected) + 5e-6,
+            $sformatf("%s: %.4f mV one TAU after the break from %.4f mV", name, held * 1e3, expected * 1e3));
+
+      #(RELEASE_AT - $realtime);
+      if (i == 2)
+        release dut.cal_mode;
+      else
+        reset_pin = 1'b0;
+    end
+
+    dhv_sh_model #(
+      .VOCM        (BREAK_VOCM),
+      .GAIN_ERROR  (GAIN_ERROR),
+      .A3          (A3),
+      .OFFSET      (OFFSET),
+      .TRIM_STEP   (TRIM_STEP),
+      .HOLD_OFFSET (HOLD_OFFSET),
+      .TAU         (TAU),
+      .SLEW        (SLEW),
+      .CM_ERROR    (CM_ERROR),
+      .TIME_STEP   (1.0)
+    ) dut (
+      .inp       (inp),
+      .inn       (inn),
+      .outp      (outp),
+      .outn      (outn),
+      .clk       (clk),
+      .reset     (reset_pin),
+      .cal_start (1'b0),
+      .trim      (trim),
+      .cal_done  (cal_done)
+    );
+
+    // A 0.4 V hold needs eleven time constants to come within the track
+    // tolerance, so the parked window opens twelve after the break.
+    park_check #(
+      .GROUP    ("break_hold"),
+      .INDEX    (i),
+      .VOCM     (BREAK_VOCM),
+      .CM_ERROR (CM_ERROR),
+      .FROM     (BREAK_AT + SETTLE_TAUS * TAU),
+      .UNTIL    (RESUME_EDGE * PERIOD + PERIOD / 2.0)
+    ) parked (
+      .outp (outp),
+      .outn (outn)
+    );
+
+    for (genvar part = 0; part < 2; part++) begin : ordinary
+      output_check #(
+        .GROUP       ("break_hold"),
+        .INDEX       (i),
+        .VOCM        (BREAK_VOCM),
+        .GAIN_ERROR  (GAIN_ERROR),
+        .A3          (A3),
+        .OFFSET      (OFFSET),
+        .TRIM_STEP   (TRIM_STEP),
+        .HOLD_OFFSET (HOLD_OFFSET),
+        .TAU         (TAU),
+        .CM_ERROR    (CM_ERROR),
+        .FROM_EDGE   (part == 0 ? BREAK_RELEASE + 3 : RESUME_EDGE),
+        .TO_EDGE     (part == 0 ? BREAK_EDGE : RESUME_EDGE + 3)
+      ) held (
+        .clk  (clk),
+        .inp  (inp),
+        .inn  (inn),
+        .outp (outp),
+        .outn (outn),
+        .trim (trim)
+      );
+    end
+  end
+
+  // ---- calibration started during hold ---------------------------------------------------
+  // cal_start rises 40 ns into a hold and cal_mode follows on the third
+  // rising edge; the outputs stay parked through every hold of the search.
+  localparam int  START_RELEASE = 5;
+  localparam int  START_EDGE    = 10;
+  localparam int  START_REQUEST = START_EDGE + 1;
+  localparam int  START_DONE    = done_edge(START_RELEASE, START_REQUEST);
+  localparam real START_OFFSET  = 9.4 * 0.6e-3;
+  localparam real START_LEVEL   = -0.27;
+
+  logic       start_reset;
+  logic       start_pin;
+  real        start_inp;
+  real        start_inn;
+  real        start_outp;
+  real        start_outn;
+  logic [5:0] start_trim;
+  logic       start_done;
+
+  initial begin
+    start_inp   = VOCM + START_LEVEL / 2.0;
+    start_inn   = VOCM - START_LEVEL / 2.0;
+    start_reset = 1'b1;
+    start_pin   = 1'b0;
+    #(START_RELEASE * PERIOD - LEAD);
+    start_reset = 1'b0;
+
+    #(START_EDGE * PERIOD + PERIOD / 2.0 + 40.0 - $realtime) start_pin = 1'b1;
+    #20.0 start_pin = 1'b0;
+
+    #((START_REQUEST + 2) * PERIOD + 1.0 - $realtime);
+    check(started.logic_core.cal_mode === 1'b1, "start_hold: cal_mode not high after the third rising edge");
+  end
+
+  dhv_sh_model #(
+    .OFFSET    (START_OFFSET),
+    .TIME_STEP (1.0)
+  ) started (
+    .inp       (start_inp),
+    .inn       (start_inn),
+    .outp      (start_outp),
+    .outn      (start_outn),
+    .clk       (clk),
+    .reset     (start_reset),
+    .cal_start (start_pin),
+    .trim      (start_trim),
+    .cal_done  (start_done)
+  );
+
+  calibration_check #(
+    .GROUP     ("start_hold"),
+    .OFFSET    (START_OFFSET),
+    .FROM_EDGE (0),
+    .DONE_EDGE (START_DONE)
+  ) start_calibration (
+    .clk      (clk),
+    .comp_clk (started.logic_core.comp_clk),
+    .trim     (start_trim),
+    .cal_done (start_done)
+  );
+
+  // cal_mode falls on the edge ahead of cal_done
+  park_check #(
+    .GROUP    ("start_hold"),
+    .VOCM     (VOCM),
+    .FROM     ((START_REQUEST + 2) * PERIOD + SETTLE_TAUS * 2.0),
+    .UNTIL    ((START_DONE - 1) * PERIOD + PERIOD / 2.0)
+  ) start_parked (
+    .outp (start_outp),
+    .outn (start_outn)
+  );
+
+  for (genvar part = 0; part < 2; part++) begin : start_ordinary
+    output_check #(
+      .GROUP     ("start_hold"),
+      .INDEX     (part),
+      .VOCM      (VOCM),
+      .OFFSET    (START_OFFSET),
+      .FROM_EDGE (part == 0 ? START_RELEASE + 3 : START_DONE - 1),
+      .TO_EDGE   (part == 0 ? START_REQUEST + 2 : START_DONE + 3)
+    ) held (
+      .clk  (clk),
+      .inp  (start_inp),
+      .inn  (start_inn),
+      .outp (start_outp),
+      .outn (start_outn),
+      .trim (start_trim)
     );
   end
 

@@ -567,3 +567,19 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    boost capacitor at 24 fF instead of 0.2 pF; the summing-node switch then leans on its pass pair at ss_cold,
    the held values carry a memory of the previous sample, and model.match_mv reads 9.04 mV there (0.011 mV at
    tt) in `signoff sim` runs of the patched working tree.
+
+8.4 Held sample kept through reset
+   The model changed its held target only on clk edges, so a reset asserted during hold left the sample on its
+   outputs until the next rising clk edge. In the macro, reset sets the synchroniser at once, which raises
+   cal_mode and amp_rst without waiting for clk, and the outputs collapse to vocm within nanoseconds. The model
+   now starts the track decay, with the same TAU, when reset or cal_mode rises, and a falling clk edge starts a
+   hold only with both low. Ordinary operation is unchanged. The held values of model_tb over 621 levels at one
+   fitted parameter set were identical bit for bit before and after, so the model bench's figures do not move.
+   The logic bench now asserts reset 40 ns and 90 ns into a hold, forces the model's cal_mode net 40 ns into a
+   hold (the logic raises cal_mode without reset only on a rising clk edge), and starts a calibration with a
+   cal_start pulse 40 ns into a hold. The difference must fall to 1/e of the expected held value one TAU after
+   the break, and from 12 TAU after it until the next falling edge with both low it must stay within the track
+   tolerance of 10 uV, with the common mode within 1 uV of vocm plus its error. A 0.4 V hold needs about 11 TAU
+   to come within 10 uV, so 5 TAU would not do. Ordinary holds are then checked again. The check count rose from
+   11,222 to 11,337. On the old model 6 of the new checks fail, and the planted fault request_cleared_by_sync
+   still gives 71 failures, as before.

@@ -96,15 +96,26 @@ module dhv_sh_model #(
     edge_time = 0.0;
   end
 
-  always @(negedge clk) begin
-    sampled   = inp - inn;
-    start     = difference;
-    target    = (cal_mode || reset) ? 0.0 : held(sampled, trim);
-    edge_time = $realtime;
-    holding   = 1'b1;
-  end
+  always @(negedge clk)
+    if (!cal_mode && !reset) begin
+      sampled   = inp - inn;
+      start     = difference;
+      target    = held(sampled, trim);
+      edge_time = $realtime;
+      holding   = 1'b1;
+    end
 
   always @(posedge clk) begin
+    start     = difference;
+    target    = 0.0;
+    edge_time = $realtime;
+    holding   = 1'b0;
+  end
+
+  // Reset raises cal_mode and amp_rst without waiting for clk, and the macro
+  // then shorts its outputs, so a hold in progress decays as in track. No
+  // hold starts again before a falling clk edge with both low.
+  always @(posedge reset or posedge cal_mode) begin
     start     = difference;
     target    = 0.0;
     edge_time = $realtime;
