@@ -15,9 +15,9 @@ rvocms  vocmss vocms 50
 iibr    ibr    0  {ibias}
 iibs    ibs    0  {ibias}
 
-* clock, hold from 300 ns stretched to 600 ns
+* clock, hold from 300 ns stretched to 3 us
 vclk    clks 0  pwl(0 {vdd} 99.75n {vdd} 100.25n 0 199.75n 0 200.25n {vdd}
-+               299.75n {vdd} 300.25n 0 600n 0)
++               299.75n {vdd} 300.25n 0 3000n 0)
 rclk    clks clk 50
 
 * full-scale sample, then the opposite one
@@ -44,12 +44,14 @@ cloadnr outnr 0 1p
 cloadps outps 0 1p
 cloadns outns 0 1p
 
-.tran 0.1n 600n 0 1n
+* The slow common-mode path finishes the step over about two microseconds,
+* so the final value is read 2.7 us after the step.
+.tran 0.1n 3000n 0 2n
 .meas tran cm60     find par('(v(outps)+v(outns))/2-v(vocms)') at=360n
 .meas tran cm_err60_mv param='abs(cm60)*1e3'
 .meas tran cm_err60_signed_mv param='cm60*1e3'
-.meas tran peak     max par('(v(outps)+v(outns)-v(outpr)-v(outnr))/2') from=303n to=600n
-.meas tran final    find par('(v(outps)+v(outns)-v(outpr)-v(outnr))/2') at=599n
+.meas tran peak     max par('(v(outps)+v(outns)-v(outpr)-v(outnr))/2') from=303n to=3000n
+.meas tran final    find par('(v(outps)+v(outns)-v(outpr)-v(outnr))/2') at=2999n
 .meas tran overshoot_pct param='100*(peak-final)/cmstep'
 .meas tran follow_pct param='100*final/cmstep'
 .end
