@@ -10,6 +10,7 @@ from spice_deck import SimulationError, deck, figures, simulate, trim_replacemen
 
 OFFSET_LIMIT_MV = 1.5
 SETTLE_LIMIT_MV = 0.8
+OUTPUT_CM_LIMIT_MV = 20.0
 
 def main():
     try:
@@ -34,7 +35,9 @@ def main():
 
     passed = (offset["trimmed_mv"] <= OFFSET_LIMIT_MV and settle["err_mv"] <= SETTLE_LIMIT_MV
               and settle["memory_mv"] <= SETTLE_LIMIT_MV)
+    passed_all = passed and settle["vocm_err_mv"] <= OUTPUT_CM_LIMIT_MV
     print(f"pass = {int(passed)}")
+    print(f"pass_all = {int(passed_all)}")
     print(f"code = {offset['code']:.0f}")
     for name, value in list(offset.items())[:2] + list(settle.items()):
         print(f"{name} = {value:.6g}")
