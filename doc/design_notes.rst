@@ -178,6 +178,64 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    moved by under 1 deg. XCD is now 200 fF (11.5 x 11.5 um). Both loops then read 52.3 to 55.5 deg at the five
    corners on the extracted netlist (`signoff sim` of commit 9bab83c).
 
+1.13 Output common mode over mismatch at every corner
+   Ten mismatch samples of the settle deck at ff_hot read 7.4 to 21.8 mV below vocm, and make yield found 21.4 mV
+   at ss_cold. The loop's accuracy was set by the transconductance of XME1 and XME2 (about 0.1 mS into cmo2)
+   against the currents that meet at cmo2: XME6 (8 uA), the fixed sink XME8 (5.5 uA) and the diode XME7, whose
+   mismatch against XMS3 and XMS4 is multiplied 26 times. With about 30 dB of loop gain, 0.1 uA of error at cmo2
+   is 1 mV of output common mode. The same ratio set the systematic part, +6.0 mV at ss_cold and -12.9 mV at
+   ff_hot (ol.output_cm_error_mv, extracted, before the change).
+
+   A slow second path now sets the DC current of XME8. XMF1 and XMF2 (8 x 2 um, 0.4 uA in all) compare avg with
+   vocm into the mirror XMF4 and XMF5 (2 x 8 um), whose output yslow carries the gate capacitor XMF6 (12 x 12 um)
+   and drives XMG1, a PMOS source of 4.7 to 6.4 uA into the diode XMG2. XRE1 now returns to XMG2 instead of ibn, so
+   XME8 mirrors XMG2 at DC and is still coupled to cmo2 by XCE1 above 1 MHz. The fast path near the crossover is
+   therefore the one judged before. The loop's DC gain rises from 29 to 32 dB to 53 to 61 dB, the output common
+   mode then rests on the slow pair's offset, and yslow sits within 30 mV of the mirror's diode at every corner,
+   so the pair has no built-in offset. The mismatch of XME1 to XME8, XMS3 and XMS4 and the second stage is divided
+   by the slow path's gain, so XME7 keeps its size.
+
+   The slow pair's gate capacitance on avg cut the averager's mid-band gain, and a 20 mV vocm step in hold
+   overshot by 24 % at ss_cold on the schematic. XME1 and XME2 are now 8 x 0.5 um instead of 32 x 1 um (their
+   offset is inside the slow loop), and XCA1 and XCA2 are 290 fF instead of 200 fF. Both changes raise the
+   mid-band gain that suppresses the slow hump of the hold network, and the smaller pair also lowers the
+   capacitance on da, so the output loop's margin rose as well. The schematic figures at ss_cold and ff_cold
+   were as follows (`signoff sim` of the working tree before commit 01274e2, overshoot read 300 ns after the step
+   as the deck then did, DC gain from loop_cm2).
+
+   ===========================================  =============  ============  =============
+   circuit                                      overshoot (%)  pm_cm_output  DC gain (dB)
+   ===========================================  =============  ============  =============
+   before                                       12.2, 16.0     49.2, 48.5    31.0, 31.8
+   slow path, XME1 32 x 1 um, XCA 200 fF        19.9, 23.8     50.1, 49.6    58.6, 61.4
+   slow path, XME1 8 x 0.5 um, XCA 290 fF       6.6, 8.1       50.7, 49.9    58.2, 61.1
+   ===========================================  =============  ============  =============
+
+   On the extracted amplifier at the five corners, pm_cm_output is 54.5 to 56.1 deg (before 52.3 to 55.5),
+   pm_cm_first_stage 52.9 to 54.6 deg (before 52.8 to 54.5) and the overshoot 11.0 to 16.6 % (before 17.8 to
+   25.5 %), read 2.7 us after the step. The aim of 60 deg was not reached: the closest approach near 150 MHz is
+   set by XCD, and 300 fF there gave about 2 deg more on the schematic at the cost of 1 % of overshoot. The
+   systematic output common mode is -1.2 to +0.9 mV (ol, extracted), and over 20 mismatch samples at each of
+   the five corners cm_hold reads at most 5.7 mV (ss_cold sample 15), with a sigma of 1.2 to 1.6 mV of the signed
+   error (`signoff sim` of cm_hold on commit 01274e2's circuit).
+
+   The following were tried and withdrawn.
+
+   * The plan as first proposed: XME8 made a plain diode and a slow NMOS sink on cmo2. The review (design review,
+     section 8) showed that the loop needed current into cmo2 at every corner, so the sink sat at its floor and the
+     output common mode was 38 to 52 mV high. A PMOS source into cmo2 in its place centred the error but lowered
+     the fast path's gain where XME8 had become a diode, and the overshoot rose to 24 to 28 %.
+   * A tail of 40 x 2 um for the input pair, to weaken the positive path through Cs and the tail. The tail current
+     rose from 50 to about 75 uA and the ss_cold operating point was lost.
+   * A slow path with its crossover near 0.8 MHz (a 4 x 4 um gate capacitor) raised the overshoot to 42 % at
+     ss_cold; the slow path must stay below about 0.1 MHz.
+
+   The slow path settles over about a microsecond from the operating point. A 6 us run of the cm_hold deck moved
+   the end-of-hold common mode by at most 0.54 mV (ss_cold) against the holds that the row reads at 0.8 to 1.4 us,
+   and the cm_hold nominal figures agree with the settle deck's within 0.3 mV at the five corners. The
+   hold_cm_step deck now reads its final value 2.7 us after the step. At 300 ns after the step the follow was 101
+   to 107 % and the overshoot read 3 to 7 points lower than against the true final value.
+
 2 Switches, phases and comparator
 =================================
 
