@@ -17,8 +17,8 @@ vrst    srst 0  pwl(0 0 500n 0 500.5n {vdd} 700n {vdd} 700.5n 0)
 rrst    srst amp_rst 50
 
 * generator
-xdut    clk cal_mode amp_rst phi1e phi1e_b phi1 phi1_b phi2 phi2_b rst_o rst_o_b
-+       rst_boost rst_boost_b vdd 0 dhv_phase
+xdut    clk cal_mode amp_rst phi1e phi1e_b phi1e_boost phi1e_boost_b park park_b
++       phi1 phi1_b phi2 phi2_b rst_o rst_o_b rst_boost rst_boost_b vdd 0 dhv_phase
 
 * loads, input and hold switches
 rinp    vocm inp 200
@@ -29,9 +29,11 @@ xs2p    vocm xp  phi2 phi2_b vdd 0 dhv_bootsw
 xs2n    vocm xn  phi2 phi2_b vdd 0 dhv_bootsw
 xcsp    sp   xp  cap_cmim w=25.8u l=25.8u
 xcsn    sn   xn  cap_cmim w=25.8u l=25.8u
+xpkp    xp   vocm park park_b vdd 0 dhv_tgate
+xpkn    xn   vocm park park_b vdd 0 dhv_tgate
 
 * loads, summing node and reset switches
-xs3     sp   vocm sn vocm phi1e phi1e_b phi1e phi1e_b vocm vdd 0 dhv_refsw
+xs3     sp   vocm sn vocm phi1e phi1e_b phi1e_boost phi1e_boost_b vocm vdd 0 dhv_refsw
 xrst    op   on   a1 a2 rst_o rst_o_b rst_boost rst_boost_b vocm vdd 0 dhv_refsw
 cop     op   0    1p
 con     on   0    1p
@@ -49,6 +51,10 @@ xcw7    rst_o   0 cparasitic c=10f
 xcw8    rst_o_b 0 cparasitic c=10f
 xcw9    rst_boost   0 cparasitic c=10f
 xcw10   rst_boost_b 0 cparasitic c=10f
+xcw11   phi1e_boost   0 cparasitic c=10f
+xcw12   phi1e_boost_b 0 cparasitic c=10f
+xcw13   park    0 cparasitic c=10f
+xcw14   park_b  0 cparasitic c=10f
 
 .tran 0.02n 900n 0 0.05n
 
@@ -121,6 +127,14 @@ xcw10   rst_boost_b 0 cparasitic c=10f
 .meas tran s2_off when v(xs2p.boot)=v(vocm) fall=1
 .meas tran s1_on  when v(xs1p.boot)=v(vocm) rise=1 td=150n
 .meas tran switch_gap_ns param='min(s2_on-s1_off, s1_on-s2_off)*1e9'
+
+* ============================================================================
+* bottom plates parked before phi1, summing-node boost after it
+* ============================================================================
+.meas tran pk_off when v(park)=v(half) fall=1
+.meas tran bst_on when v(phi1e_boost)=v(half) rise=1
+.meas tran park_gap_ns   param='(min(p1_r1, p1b_r1)-pk_off)*1e9'
+.meas tran boost_wait_ns param='(bst_on-max(p1_r1, p1b_r1))*1e9'
 
 * ============================================================================
 * edges into the switch gates, 10 to 90 percent

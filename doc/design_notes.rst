@@ -215,6 +215,41 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    charged or droops. In `signoff sim` runs of the working tree, settle.memory_mv now reads 0.0078 mV at
    ss_cold, and the summing-node path reads 833 ohm at ss_cold (refsw.ron_max_ohm).
 
+2.6 Boosted switches overstressed by inputs at the rails
+   With each input sampled at 0 V and at vdd (2.64 Vppd at 1.32 V), the boosted and bootstrapped switches saw up
+   to 1.65 V between gate and terminal, against 1.45 V. Three causes were found. rst_boost lifted the reset gate
+   together with rst_o, while outp and outn still sat at the held levels. phi1 closed only about 80 ps after
+   phi1e, so the summing-node gate was already boosted when the bottom plates jumped from the last sample to the
+   new input and dragged sp or sn down to about 0.06 V. Inside every booster, bot fell about 0.3 V below vss while
+   the gate charged, so XMK and XMPG saw vdd plus that undershoot at every closing, whatever the input.
+
+   A boosted gate is now lifted only after the node it switches has reached its reference level. rst_boost waits
+   1.6 to 4 ns after rst_o (rst_late), so the pass pairs pull the outputs together first. At the start of track the
+   phi1e pass pairs close alone, and new park switches (two dhv_tgate cells on park) hold xp and xn at vocm for
+   3.5 to 8.3 ns, so the jump at phi1 is at most vdd - vocm. phi1 closes after park has opened again, and the
+   summing-node boost (phi1e_boost) follows phi1 by 1.8 to 4.3 ns, once sp and sn are back at vocm. phi1e_boost
+   falls with phi1e, so the sampling edge is unchanged. XMBG is 24 um in dhv_bootsw and 8 um in dhv_refsw, so bot
+   stays within 0.07 V of vss until XMB takes over.
+
+   The figures below come from the rail bench (rail.vgt_peak_v and rail.memory_mv, extracted amplifier, every other
+   cell a schematic), run with `signoff sim` on the tree before the change and on the final one.
+
+   =========  ==========  ==========  ===========  ===========
+   corner     vgt before  vgt after   memory       memory
+                                      before       after
+   =========  ==========  ==========  ===========  ===========
+   tt         1.558 V     1.278 V     0.0060 mV    0.0049 mV
+   ss_cold    1.474 V     1.208 V     0.0079 mV    0.0048 mV
+   ss_hot     1.498 V     1.157 V     0.0180 mV    0.0222 mV
+   ff_cold    1.619 V     1.394 V     0.0184 mV    0.0184 mV
+   ff_hot     1.654 V     1.429 V     0.0133 mV    0.0102 mV
+   =========  ==========  ==========  ===========  ===========
+
+   The ff_hot figure is set at the start of hold, not by a boosted gate. A sample taken with inn at vdd leaves sn
+   near 2 vocm - vdd (-0.11 V at 1.32 V) when phi2 connects xn to outn, and the PMOS of the open phi1e pass pair
+   then sees vdd on its gate. That margin belongs to flip-around sampling with vocm at 0.6 V, and the same device read
+   1.39 V at ff_cold before the change.
+
 3 Calibration logic
 ===================
 

@@ -11,8 +11,8 @@
 + t0 t1 t2 t3 t4 t5 vdd vss
 
 * phases
-xphase  clk cal_mode amp_rst phi1e phi1e_b phi1 phi1_b phi2 phi2_b rst_o rst_o_b
-+       rst_boost rst_boost_b vdd vss dhv_phase
+xphase  clk cal_mode amp_rst phi1e phi1e_b phi1e_boost phi1e_boost_b park park_b
++       phi1 phi1_b phi2 phi2_b rst_o rst_o_b rst_boost rst_boost_b vdd vss dhv_phase
 
 * input switches, track
 xs1p    inp   xp  phi1 phi1_b vdd vss dhv_bootsw
@@ -28,8 +28,12 @@ xcsn    sn  xn  cap_cmim w=25.8u l=25.8u
 xcbp    xp  vss cparasitic c=40f
 xcbn    xn  vss cparasitic c=40f
 
+* bottom plates parked at vocm before phi1 closes
+xpkp    xp  vocm park park_b vdd vss dhv_tgate
+xpkn    xn  vocm park park_b vdd vss dhv_tgate
+
 * summing nodes to vocm, bottom-plate phase
-xs3     sp  vocm sn vocm phi1e phi1e_b phi1e phi1e_b vocm vdd vss dhv_refsw
+xs3     sp  vocm sn vocm phi1e phi1e_b phi1e_boost phi1e_boost_b vocm vdd vss dhv_refsw
 xcwsp   sp  vss cparasitic c=20f
 xcwsn   sn  vss cparasitic c=20f
 
