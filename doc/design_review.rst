@@ -224,3 +224,79 @@ The reviewer found no fault in the modulus-margin method: 2 asin(dmin/2) never e
 decaying closed-loop step it stays valid when the opened network has a right-half-plane pole. Charge injection at
 the opening of phi1e was estimated at 1 to 2 mV common mode and 0.04 mV differential, and the added switch
 capacitance changes the feedback factor by under 1 %.
+
+7 Faults of the drawn-amplifier macro
+=====================================
+
+The macro with the extracted amplifier, every locked row met at five corners, was simulated beyond its rows:
+mismatch samples of the settle deck at the four outer corners, the function deck at ss_cold with mismatch, the
+short benches at the skewed process corners and inputs beyond full scale. Settling, hold memory and SFDR held
+everywhere. The faults found are listed in the following table.
+
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| id  | failing case                              | severity | fix                                           | covered by                                |
++=====+===========================================+==========+===============================================+===========================================+
+| F7  | Output CM 7.4 to 21.8 mV below vocm over  | serious  | A slow second path of the output loop sets    | output_cm_mismatch, 20 samples at each of |
+|     | ten settle samples at ff_hot (mean 13.6,  |          | XME8's DC current; the fast pair is smaller   | the five corners (cm_hold);               |
+|     | sigma 4.6 mV); make yield sample 74 reads |          | and the averager bypass larger (design notes  | output_loop_gain; make yield prints each  |
+|     | 21.4 mV at ss_cold. The systematic part   |          | 1.13, section 8)                              | sample's output CM and a share over all   |
+|     | runs from +6.0 (ss_cold) to -12.9 mV      |          |                                               | four figures                              |
+|     | (ff_hot), and output_cm_mismatch ran only |          |                                               |                                           |
+|     | at ss_cold                                |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F8  | With inputs toward the rails the phi1e    | serious  | Boosted gates lifted only after their nodes   | rail_stress and rail_memory at every      |
+|     | switch sees 1.512 V and the reset switch  |          | reach the reference: rst_boost delayed, park  | corner (rail bench, samples at the rails) |
+|     | 1.494 V gate to terminal at ff_cold, over |          | switches hold the bottom plates at vocm       |                                           |
+|     | 1.45 V. rst_boost lifts with rst_o, and   |          | before phi1, phi1e_boost follows phi1,        |                                           |
+|     | the bottom plates jump after the summing- |          | booster ground switches widened (design notes |                                           |
+|     | node gate is boosted                      |          | 2.6, section 9)                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F9  | At fs, 1.08 V, -40 C the settle and       | serious  | See section 9 and design notes 6.4            | make crossings with sf and fs at both     |
+|     | hold_cm_step decks stop with "Transient   |          |                                               | supply and temperature ends               |
+|     | op failed", although a plain .op          |          |                                               |                                           |
+|     | converges                                 |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F10 | The model keeps a held sample when reset  | minor    | The model decays with TAU on reset or         | logic_bench: reset and cal_mode mid-hold, |
+|     | or cal_mode rises mid-hold, while the     |          | cal_mode and holds only when both are low     | 11,337 checks                             |
+|     | macro's outputs collapse to vocm          |          | (design notes 8.4)                            |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| F11 | dhv_tgate is listed in four               | minor    | dhv_tgate is now the park switch of the       | every netlist of the macro                |
+|     | configurations but instantiated nowhere   |          | bottom plates (F8)                            |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+
+8 Review of the output common-mode loop proposal
+================================================
+
+The proposal for F7 was given, with the requirements and the plan, to a reviewer who had no part in it: keep the
+fast path, make XME8 a plain diode, and add a slow five-transistor amplifier driving an NMOS sink on cmo2. The
+cases below were simulated on the schematic at the five corners. The loop that was built follows the fixes.
+
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| id  | failing case                              | severity | fix                                           | covered by                                |
++=====+===========================================+==========+===============================================+===========================================+
+| V8  | The loop needs current into cmo2 at every | serious  | The slow path sets XME8's DC current through  | output_cm, output_cm_mismatch,            |
+|     | corner (2.0 uA at tt, 4.8 at ss_cold),    |          | a replica diode (XMG2) fed by a PMOS source,  | hold_cm_error                             |
+|     | but the slow device can only sink, and at |          | a two-way actuator of 4.7 to 6.4 uA with its  |                                           |
+|     | its lowest gate level it still sinks 0.3  |          | range centred                                 |                                           |
+|     | to 4.8 uA. The output CM sits 38 to 52 mV |          |                                               |                                           |
+|     | high, hold_cm_error reads 53 to 67 mV     |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V9  | Re-centring by narrowing XME8 lowers the  | serious  | XME8 keeps its size and its lag coupling      | pm_cm_output, hold_cm_overshoot           |
+|     | cmo2 conductance: the crossover rises to  |          | (XRE1, XCE1); only its DC current moves       |                                           |
+|     | 12 to 17 MHz and the hold margin falls to |          |                                               |                                           |
+|     | 45 to 49 deg, overshoot 21 to 27 %        |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V10 | The slow amplifier's gain was 23 to 31 dB | serious  | The slow source's gate voltage equals the     | output_loop_gain (at least 40 dB);        |
+|     | and its output sat away from the mirror   |          | mirror diode's by design (yslow within 30 mV  | ol.output_cm_error_mv                     |
+|     | diode, leaving -6.0 to +8.9 mV of         |          | of df at every corner); loop DC gain 53 to 61 |                                           |
+|     | systematic output CM                      |          | dB                                            |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V11 | The slow path averages the whole clock    | serious  | A 6 us run checked the cm_hold readings       | cm_hold, hold_cm_step (design notes 1.13) |
+|     | period and settles over microseconds, so  |          | (within 0.54 mV); hold_cm_step reads its      |                                           |
+|     | a reading at 1.4 us or a step's final     |          | final value 2.7 us after the step             |                                           |
+|     | value at 300 ns is not the steady state   |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+
+The reviewer found no second stable state in start-up (startup at tt and ff_hot), a small wind-up of the slow node in
+calibration (1.6 mV at the end of a reset) and no effect of the gate capacitor's leakage (0.2 mV at ff_hot). It did
+not run the extracted netlist, mismatch samples or the skewed corners.
