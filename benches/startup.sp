@@ -28,10 +28,13 @@ xdut    inp inn outp outn vocm ib clk reset cal_start cal_done
 cloadp  outp   0  1p
 cloadn  outn   0  1p
 
-* reltol 1e-3 as in the cal deck. At 1e-4 the run at ff_hot with a 1 us ramp
-* stopped when ngspice stepped back behind the co-simulated logic's time
-* (time reversal in the Icarus shim) just after reset crossed its threshold.
-.option reltol=1e-3
+* step guard
+* The co-simulated logic cannot step back in time, so a time step that ngspice
+* rejects just after reset crosses the logic's threshold at half the supply
+* stops the run (time reversal in the Icarus shim). The edges of this source
+* hold the steps under a quarter of a nanosecond from 0.4 to 0.7 tramp.
+vguard  guard  0  pulse(0 0 {0.4*tramp} {tramp/4000} {tramp/4000} {tramp/4000} {tramp/1000} 300)
+rguard  guard  0  1g
 
 .control
 save v(ramp) v(vocm) v(outp) v(outn) v(xdut.xanalog.a1) v(xdut.xanalog.a2) v(xdut.xanalog.vr1)
