@@ -44,6 +44,11 @@ cloadnr outnr 0 1p
 cloadps outps 0 1p
 cloadns outns 0 1p
 
+* operating point, as in the settle deck
+.option noopiter
+.ic v(xref.xphase.boost_en)=0 v(xref.xphase.boost_en_b)={vdd} v(decr)=0 v(xref.decb)={vdd}
+.ic v(xstep.xphase.boost_en)=0 v(xstep.xphase.boost_en_b)={vdd} v(decs)=0 v(xstep.decb)={vdd}
+
 .tran 0.1n 600n 0 1n
 .meas tran cm60     find par('(v(outps)+v(outns))/2-v(vocms)') at=360n
 .meas tran cm_err60_mv param='abs(cm60)*1e3'

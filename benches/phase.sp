@@ -50,6 +50,10 @@ xcw8    rst_o_b 0 cparasitic c=10f
 xcw9    rst_boost   0 cparasitic c=10f
 xcw10   rst_boost_b 0 cparasitic c=10f
 
+* operating point, as in the settle deck
+.option noopiter
+.ic v(xdut.boost_en)=0 v(xdut.boost_en_b)={vdd}
+
 .tran 0.02n 900n 0 0.05n
 
 * ============================================================================

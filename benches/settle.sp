@@ -49,6 +49,16 @@ xdut    inp inn outp outn vocm ib clk cal_mode amp_rst comp_clk dec
 cloadp  outp 0 1p
 cloadn  outn 0 1p
 
+* operating point
+* The plain Newton solve fails at every corner, and at fs, 1.08 V, -40 C the
+* gmin stepping after it failed as well, so the solve starts with gmin
+* stepping. With cal_mode and comp_clk parked, the boost-enable latch and the
+* comparator's output latch could hold either state. Both are set, boost_en
+* cleared as calibration leaves it.
+.option noopiter
+.ic v(xdut.xphase.boost_en)=0 v(xdut.xphase.boost_en_b)={vdd}
+.ic v(dec)=0 v(xdut.decb)={vdd}
+
 .tran 0.1n 1600n 0 1n
 
 * settling of the stretched hold

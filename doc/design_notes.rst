@@ -489,6 +489,143 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    29 minutes) ended SIGNOFF PASS: all 200 samples passed, a share of 1.0 against the 0.97 of the stretch row,
    and yield_trimmed_offset held for every sample. No sample failed, so there are no failing figures to list.
 
+6.4 No operating point at fs, 1.08 V, -40 C
+   The crossings configuration now also holds the skewed processes sf and fs at 1.08 V and 1.32 V, each at -40 C
+   and 125 C, with typical resistors and capacitors so that only the skew of NMOS against PMOS moves. It also
+   runs the whole-macro decks settle, hold_cm_step, cal and function with the project's rows, cal and function
+   once per corner without mismatch. The rejection deck has no row and is not run. The eight new corners took
+   93 CPU minutes over every bench (cal 25, function 52), so the whole `make crossings` run of twelve corners
+   comes to about 140 CPU minutes, or about 20 minutes on 8 cores, with no run longer than 7 minutes.
+
+   At fs, 1.08 V, -40 C the settle deck found no operating point. The plain Newton solve, dynamic gmin stepping,
+   true gmin stepping, source stepping and ngspice's transient operating point all failed ("Transient op failed,
+   timestep too small", trouble with node ib, every node nan). The hold_cm_step deck at the same corner started
+   only from the transient operating point (20.26 % of overshoot from that start, 20.19 % with the start below).
+   The phase deck failed in the same way at sf, 1.32 V, -40 C and started from the transient operating point at fs,
+   1.08 V, -40 C. The cause is the simulator's search, not the circuit. A `.op` of the same settle netlist
+   converges by dynamic gmin stepping to a working state (ib 0.4718 V, outputs 0.6051 and 0.6031 V, a1 and a2
+   0.5557 and 0.5561 V). Transients of that netlist with the clock held in track end within 20 uV of the same node
+   voltages, whether they start with every node at zero, with the outputs at ground and a1 and a2 at 1 V, with the
+   opposite extreme or from a 1 us supply ramp. The analog part therefore has one state there. The search fails
+   with the deck's `.meas` cards and succeeds without them. Each `par()` expression is evaluated by a behavioral
+   source on a node of its own, which changes the matrix but not the circuit, and any one of those cards is enough
+   to make the search fail. The plain Newton solve fails in every run of both decks, at the locked corners and in
+   the mismatch samples too, and dynamic gmin stepping found the operating point after it everywhere but at this
+   corner.
+
+   Two latches have no defined start in these decks, because cal_mode and comp_clk are parked low. They are
+   the boost-enable latch of dhv_phase and the comparator's output latch. The operating points of the old
+   decks left them in either state and in some runs at the metastable midpoint (the comparator latch in
+   hold_cm_step at ff_cold and ff_hot, and both latches in mismatch sample 5 of settle at ss_cold). The circuit
+   needs no change for them, because cal_mode clears boost_en at reset and the comparator latch is read only
+   after a decision.
+
+   The settle, hold_cm_step and phase decks now set `.option noopiter`, so ngspice starts with dynamic gmin
+   stepping, and set both latches by `.ic`, boost_en cleared as calibration leaves it and dec low. The circuit is
+   unchanged. Seven forms of the settle deck at the failing corner (the whole deck and six with a single `.meas`
+   card) all failed before, and with this start all seven reach the node voltages of the `.op` to six digits. With
+   the `.ic` cards alone, one of the seven converged. The figures at the five locked corners before and after the
+   change (`signoff sim` of the working tree) are given in the following table. Where the old start had boost_en
+   cleared (tt and ss_hot in hold_cm_step, tt, ss_hot and ff_cold in phase) the figures are unchanged. Elsewhere
+   the first cycle now runs with the reset boost off, which moves hold_cm_error by up to 14 uV and phase_gap_max by
+   up to 7.6 ps. The settle figures move by under 0.3 uV of settling error, 2.3 uV of output common mode and 60 uV
+   of bootstrap stress, the simulator's own floor (note 4.6). No verdict changed. Over the ten mismatch samples of
+   settle at ss_cold, hold memory moves by at most 0.58 uV, settling error by 0.06 uV and output common mode
+   by 2.2 uV.
+
+   ==============================  =======  =========  =========  =========  =========  =========
+   figure                          run      tt         ss_cold    ss_hot     ff_cold    ff_hot
+   ==============================  =======  =========  =========  =========  =========  =========
+   hold_settling (uV)              before   2.344      0.555      6.258      1.742      7.146
+                                   after    2.366      0.603      6.544      1.701      7.146
+   hold_memory (uV)                before   9.959      10.990     1.797      6.938      6.236
+                                   after    9.940      11.052     1.828      6.946      6.236
+   output_cm (mV)                  before   1.5772     7.2377     5.1561     0.2417     13.0353
+                                   after    1.5768     7.2391     5.1584     0.2419     13.0353
+   bootstrap_stress (V)            before   1.23517    1.17108    1.16834    1.30046    1.29973
+                                   after    1.23520    1.17108    1.16828    1.30046    1.29973
+   hold_cm_error (mV)              before   3.2089     11.7924    1.1775     3.3940     8.7080
+                                   after    3.2089     11.8056    1.1775     3.3926     8.6956
+   hold_cm_overshoot (%)           before   20.6304    18.7692    17.7621    25.4581    20.7368
+                                   after    20.6304    18.7678    17.7620    25.4589    20.7357
+   phase_gap_min (ns)              before   0.6323     0.7281     1.0009     0.4350     0.6279
+                                   after    0.6323     0.7282     1.0009     0.4350     0.6281
+   phase_gap_max (ns)              before   0.7841     0.9065     1.2116     0.5419     0.7566
+                                   after    0.7841     0.9132     1.2116     0.5419     0.7642
+   phase_bottom_plate_lead (ns)    before   0.6323     0.7403     1.0009     0.4362     0.6279
+                                   after    0.6323     0.7405     1.0009     0.4362     0.6281
+   phase_reset_first (ns)          before   0.6401     0.7281     1.0158     0.4350     0.6415
+                                   after    0.6401     0.7282     1.0158     0.4350     0.6417
+   phase_calibration               before   0          0          0          0          0
+                                   after    0          0          0          0          0
+   ==============================  =======  =========  =========  =========  =========  =========
+
+   The cal and function decks were not changed. At fs, 1.32 V, 125 C both started from the transient operating
+   point, and function needed source stepping at three more of the new corners. Both decks hold reset for their
+   first microsecond, so the logic defines the latches, and their figures are in line with the other corners. The
+   start of the settle deck would need their figures checked at the five locked corners (about 50 CPU minutes),
+   which was not run. Every other run at the new corners, the phase rerun included, found its operating point by a
+   plain Newton solve or by dynamic gmin stepping. The figures at the new corners are given in the following two
+   tables. The phase figures come from a rerun with the new start, the others from the first run. The gain is
+   lowest at fs, 1.08 V, 125 C (61.8 dB), 1.8 dB above its limit.
+
+   =========================  ============  ============  ============  ============  =======
+   row                        sf_cold_low   sf_hot_low    sf_cold_high  sf_hot_high   limit
+   =========================  ============  ============  ============  ============  =======
+   switch_resistance (ohm)    26.4          26.8          13.9          16.7          150
+   switch_stress (V)          0.91          0.91          1.12          1.12          1.45
+   phase_gap_min (ns)         0.64          0.88          0.48          0.69          0.3
+   phase_gap_max (ns)         0.82          1.08          0.60          0.83          1.5
+   comparator (ns)            0.63          0.54          0.39          0.38          20
+   dc_gain (dB)               68.0          62.9          69.9          64.2          60
+   pm_differential (deg)      67.3          67.7          67.2          68.7          50
+   pm_cm_first_stage (deg)    53.5          54.3          52.7          53.6          50
+   pm_cm_output (deg)         53.9          55.0          54.1          53.8          50
+   offset_trimmed (mV)        0.139         0.169         0.178         0.199         1.5
+   trim_step (mV)             0.575         0.585         0.612         0.613         0.5-0.8
+   hold_settling (mV)         0.00086       0.01114       0.00154       0.02297       0.8
+   hold_memory (mV)           0.01113       0.00058       0.00853       0.00001       0.8
+   output_cm (mV)             4.60          7.57          1.24          12.07         20
+   bootstrap_stress (V)       1.15          1.14          1.33          1.33          1.45
+   hold_cm_error (mV)         9.36          3.19          5.90          7.54          20
+   hold_cm_overshoot (%)      20.8          18.3          23.2          20.9          20
+   cal_offset (mV)            0.174         0.170         0.210         0.191         1.5
+   cal_code_holds             0             0             0             0             0
+   cal_time (us)              26.80         26.80         26.80         26.80         28
+   function_sfdr (dB)         103.8         86.6          103.7         87.2          66
+   =========================  ============  ============  ============  ============  =======
+
+   =========================  ============  ============  ============  ============  =======
+   row                        fs_cold_low   fs_hot_low    fs_cold_high  fs_hot_high   limit
+   =========================  ============  ============  ============  ============  =======
+   switch_resistance (ohm)    22.7          23.8          13.0          15.9          150
+   switch_stress (V)          0.91          0.91          1.11          1.11          1.45
+   phase_gap_min (ns)         0.64          0.87          0.46          0.67          0.3
+   phase_gap_max (ns)         0.81          1.07          0.58          0.81          1.5
+   comparator (ns)            0.61          0.52          0.36          0.36          20
+   dc_gain (dB)               67.7          61.8          70.1          65.2          60
+   pm_differential (deg)      66.7          63.9          66.5          68.1          50
+   pm_cm_first_stage (deg)    53.6          55.2          52.8          53.9          50
+   pm_cm_output (deg)         53.7          55.1          53.9          54.7          50
+   offset_trimmed (mV)        0.162         0.203         0.190         0.220         1.5
+   trim_step (mV)             0.587         0.593         0.621         0.620         0.5-0.8
+   hold_settling (mV)         0.00183       0.00443       0.00182       0.01651       0.8
+   hold_memory (mV)           0.00949       0.00165       0.00701       0.00439       0.8
+   output_cm (mV)             4.56          6.76          0.96          11.74         20
+   bootstrap_stress (V)       1.14          1.14          1.32          1.32          1.45
+   hold_cm_error (mV)         9.23          2.65          5.39          7.41          20
+   hold_cm_overshoot (%)      20.2          16.6          22.6          19.3          20
+   cal_offset (mV)            0.202         0.213         0.223         0.217         1.5
+   cal_code_holds             0             0             0             0             0
+   cal_time (us)              27.00         27.00         26.80         27.00         28
+   function_sfdr (dB)         105.2         87.3          110.8         88.1          66
+   =========================  ============  ============  ============  ============  =======
+
+   hold_cm_overshoot misses its 20 % at five of the eight corners, by up to 3.2 points (sf, 1.32 V, -40 C).
+   The row is unmet at the locked corners as well (25.5 % at ff_cold) and stands on the pending list. The
+   output loop is being redesigned, so these figures will be rerun on the final circuit. No other row is
+   missed, and no block stopped working with the new start.
+
 7 Logic flow
 ============
 
