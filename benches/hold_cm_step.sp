@@ -44,6 +44,11 @@ cloadnr outnr 0 1p
 cloadps outps 0 1p
 cloadns outns 0 1p
 
+* operating point, as in the settle deck
+.option noopiter
+.ic v(xref.xphase.boost_en)=0 v(xref.xphase.boost_en_b)={vdd} v(decr)=0 v(xref.decb)={vdd}
+.ic v(xstep.xphase.boost_en)=0 v(xstep.xphase.boost_en_b)={vdd} v(decs)=0 v(xstep.decb)={vdd}
+
 * The slow common-mode path finishes the step over about two microseconds,
 * so the final value is read 2.7 us after the step.
 .tran 0.1n 3000n 0 2n

@@ -56,6 +56,10 @@ xcw12   phi1e_boost_b 0 cparasitic c=10f
 xcw13   park    0 cparasitic c=10f
 xcw14   park_b  0 cparasitic c=10f
 
+* operating point, as in the settle deck
+.option noopiter
+.ic v(xdut.boost_en)=0 v(xdut.boost_en_b)={vdd}
+
 .tran 0.02n 900n 0 0.05n
 
 * ============================================================================
