@@ -31,6 +31,11 @@ xdut    inp inn outp outn vocm ib clk cal_mode amp_rst comp_clk dec
 cloadp  outp 0 1p
 cloadn  outn 0 1p
 
+* operating point, as in the settle deck
+.option noopiter
+.ic v(xdut.xphase.boost_en)=0 v(xdut.xphase.boost_en_b)={vdd}
+.ic v(dec)=0 v(xdut.decb)={vdd}
+
 * The slow common-mode path settles over about a microsecond from the
 * operating point, so the holds read are the last four of seven, as in the
 * settle deck. reltol 1e-3 moves the figures by under 0.01 mV.

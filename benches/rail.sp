@@ -34,6 +34,11 @@ xdut    inp inn outp outn vocm ib clk cal_mode amp_rst comp_clk dec
 cloadp  outp 0 1p
 cloadn  outn 0 1p
 
+* operating point, as in the settle deck
+.option noopiter
+.ic v(xdut.xphase.boost_en)=0 v(xdut.xphase.boost_en_b)={vdd}
+.ic v(dec)=0 v(xdut.decb)={vdd}
+
 .tran 0.1n 970n 0 1n
 
 * ============================================================================
