@@ -251,10 +251,13 @@ everywhere. The faults found are listed in the following table.
 |     | the bottom plates jump after the summing- |          | booster ground switches widened (design notes |                                           |
 |     | node gate is boosted                      |          | 2.6, section 9)                               |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
-| F9  | At fs, 1.08 V, -40 C the settle and       | serious  | See section 9 and design notes 6.4            | make crossings with sf and fs at both     |
-|     | hold_cm_step decks stop with "Transient   |          |                                               | supply and temperature ends               |
-|     | op failed", although a plain .op          |          |                                               |                                           |
-|     | converges                                 |          |                                               |                                           |
+| F9  | At fs, 1.08 V, -40 C the settle and       | serious  | The simulator, not the circuit: every DC      | make crossings with sf and fs at 1.08 and |
+|     | hold_cm_step decks stop with "Transient   |          | method fails on the deck's form (each .meas   | 1.32 V, -40 and 125 C, every block's      |
+|     | op failed", although a plain .op of the   |          | probe adds a source), and two latches parked  | shortest bench and every whole-macro deck |
+|     | same circuit converges                    |          | by cal_mode and comp_clk have no defined      |                                           |
+|     |                                           |          | start. The whole-macro decks start with gmin  |                                           |
+|     |                                           |          | stepping and set both latches (design notes   |                                           |
+|     |                                           |          | 6.4)                                          |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
 | F10 | The model keeps a held sample when reset  | minor    | The model decays with TAU on reset or         | logic_bench: reset and cal_mode mid-hold, |
 |     | or cal_mode rises mid-hold, while the     |          | cal_mode and holds only when both are low     | 11,337 checks                             |
