@@ -484,6 +484,18 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    and the pending list, ended the same way and took 1478 s and 156.5 CPU minutes (155.3 user, 1.1 system).
    The aim is met in both runs, and by that estimate on the slowest machine seen so far too.
 
+4.8 Start-up run stopped by the co-simulated logic
+   With the new output loop, the startup deck with a 1 us ramp stopped at ff_hot, and after the phase change at
+   ss_cold, with "time reversal in Icarus Shim VPI" about 0.5 us into the ramp, when reset crosses the logic's
+   threshold at half the supply (`signoff sim` of startup on the working trees of commits 01274e2 and 8a752fd).
+   d_cosim runs the logic when a time step is accepted and cannot take it back, so a step that ngspice rejects
+   after that moment leaves the logic ahead of the analog time. reltol 1e-3 cleared the ff_hot case but not the
+   ss_cold one, and a maximum step of 50 or 20 ns, a 0.1 pF load on reset and trapezoidal integration did not
+   help. The deck now has a guard source with 300 pulses of zero height from 0.4 to 0.7 tramp, whose edges hold
+   the steps under tramp/4000 (0.25 ns for the 1 us ramp) while the logic's inputs cross. All fifteen startup
+   runs then finish without a "behind" message from the shim, and the figures are those of the runs that had
+   finished before (12.14 mV worst, ss_cold). The circuit is unchanged.
+
 5 Layout
 ========
 
@@ -529,6 +541,18 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The operating point at the start of that deck has the outputs near ground and a1, a2 near 1 V, a state that
    the transient leaves within nanoseconds, and the redraw made it harder to find. The 173-finger layout was
    restored, with its figures, and the saving was not kept.
+
+5.4 Hold amplifier with the slow common-mode path
+   The slow path adds two rows between the bias row and the averager resistors. The NMOS row holds XMF1 and XMF2
+   in ABBA order (two 4 um fingers each) with a dummy at each end, the tail XMF3 and the replica diode XMG2. The
+   PMOS row holds the mirror XMF4 and XMF5 in ABBA order (two 1 um fingers each), the gate capacitor XMF6 and XMG1
+   (four 4 um fingers). XRE1 now ends on ref8 instead of ibn, the fast pair XME1 and XME2 is drawn as four 2 x 0.5 um
+   fingers each in its ABBA row, and the averager capacitors XCA1 and XCA2 are 14 x 14 um, so the four small
+   capacitors were spaced again across the 62 um width. The cell is 64.4 x 204.4 um (13,132 um2, against 11,157
+   um2), DRC and LVS clean in `signoff run signoff/dhv_amp.toml`, and the own LU.b and wide-metal measurements
+   find no violation. A first draw with XME1 and XME2 at 0.25 um length failed M2.b (16 spacings of 0.115 um
+   between the gate and drain rises), since this row style needs fingers of at least 0.44 um length. The
+   circuit was changed to 0.5 um, which also gave the better margins (1.13).
 
 6 Runs outside CI
 =================
