@@ -17,7 +17,7 @@ vrst    srst 0  pwl(0 0 500n 0 500.5n {vdd} 700n {vdd} 700.5n 0)
 rrst    srst amp_rst 50
 
 * generator
-xdut    clk cal_mode amp_rst phi1e phi1e_b phi1e_boost phi1e_boost_b park park_b
+xdut    clk cal_mode amp_rst phi1e phi1e_b phi1e_boost phi1e_boost_b park
 +       phi1 phi1_b phi2 phi2_b rst_o rst_o_b rst_boost rst_boost_b vdd 0 dhv_phase
 
 * loads, input and hold switches
@@ -29,8 +29,8 @@ xs2p    vocm xp  phi2 phi2_b vdd 0 dhv_bootsw
 xs2n    vocm xn  phi2 phi2_b vdd 0 dhv_bootsw
 xcsp    sp   xp  cap_cmim w=25.8u l=25.8u
 xcsn    sn   xn  cap_cmim w=25.8u l=25.8u
-xpkp    xp   vocm park park_b vdd 0 dhv_tgate
-xpkn    xn   vocm park park_b vdd 0 dhv_tgate
+xpkp    xp   vocm park 0 dhv_park
+xpkn    xn   vocm park 0 dhv_park
 
 * loads, summing node and reset switches
 xs3     sp   vocm sn vocm phi1e phi1e_b phi1e_boost phi1e_boost_b vocm vdd 0 dhv_refsw
@@ -54,7 +54,6 @@ xcw10   rst_boost_b 0 cparasitic c=10f
 xcw11   phi1e_boost   0 cparasitic c=10f
 xcw12   phi1e_boost_b 0 cparasitic c=10f
 xcw13   park    0 cparasitic c=10f
-xcw14   park_b  0 cparasitic c=10f
 
 * operating point, as in the settle deck
 .option noopiter

@@ -82,7 +82,9 @@ cloadn  outn 0 1p
 + from=50n to=970n
 .meas tran vgt_xrst_boost_v max par('booster(v(xdut.rst_boost), v(xdut.rst_boost_b), v(xdut.xrst.boot), v(xdut.xrst.top), v(xdut.xrst.bot), v(xdut.xrst.pg), v(xdut.xrst.mid), v(vocm), v(vdd))')
 + from=50n to=970n
+.meas tran vgt_park_v max par('max(gt(v(xdut.park), v(xdut.xp), v(vocm)), gt(v(xdut.park), v(xdut.xn), v(vocm)))')
++ from=50n to=970n
 .meas tran vgt_bootsw_v param='max(max(vgt_xs1p_v, vgt_xs1n_v), max(vgt_xs2p_v, vgt_xs2n_v))'
 .meas tran vgt_refsw_v param='max(max(vgt_xs3_sw_v, vgt_xs3_boost_v), max(vgt_xrst_sw_v, vgt_xrst_boost_v))'
-.meas tran vgt_peak_v param='max(vgt_bootsw_v, vgt_refsw_v)'
+.meas tran vgt_peak_v param='max(max(vgt_bootsw_v, vgt_refsw_v), vgt_park_v)'
 .end

@@ -283,9 +283,11 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
 
    A boosted gate is now lifted only after the node it switches has reached its reference level. rst_boost waits
    1.6 to 4 ns after rst_o (rst_late), so the pass pairs pull the outputs together first. At the start of track the
-   phi1e pass pairs close alone, and new park switches (two dhv_tgate cells on park) hold xp and xn at vocm for
-   3.5 to 8.3 ns, so the jump at phi1 is at most vdd - vocm. phi1 closes after park has opened again, and the
-   summing-node boost (phi1e_boost) follows phi1 by 1.8 to 4.3 ns, once sp and sn are back at vocm. phi1e_boost
+   phi1e pass pairs close alone, and new park switches (dhv_park on park) pull xp and xn toward vocm for 3.5 to
+   8.3 ns. phi1 closes after park has opened again, and the summing-node boost (phi1e_boost) follows phi1 by 1.8
+   to 4.3 ns, once sp and sn are back at vocm. The park switch and the unboosted phi1e pass pair in series are
+   too slow to bring the plates to vocm at the slow corners (xp at 0.30 V when phi1 closes after a 0 V sample at
+   ss_cold), so the late boost, not the park, keeps the summing-node switch under 1.45 V. phi1e_boost
    falls with phi1e, so the sampling edge is unchanged. XMBG is 24 um in dhv_bootsw and 8 um in dhv_refsw, so bot
    stays within 0.07 V of vss until XMB takes over.
 
@@ -307,6 +309,31 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    near 2 vocm - vdd (-0.11 V at 1.32 V) when phi2 connects xn to outn, and the PMOS of the open phi1e pass pair
    then sees vdd on its gate. That margin belongs to flip-around sampling with vocm at 0.6 V, and the same device read
    1.39 V at ff_cold before the change.
+
+2.7 Rail repair found short by its review
+   The review of 2.6 (design review, section 9) found three more ways past 1.45 V. Calibration held phi1e and its
+   boost for its whole length and parked the bottom plates only for the first few nanoseconds, so leaving
+   calibration closed phi1 under a boosted summing-node switch with no park before it: with the inputs swapped
+   at the rails during calibration, xs3 saw 1.563 V at ff_cold. The park chain now starts from phi1e_core and
+   cal_b together, so park stays closed through calibration, and phi1e_boost is phi1e_core and (boost_ready or
+   cal_mode), so leaving calibration drops the boost, parks, closes phi1 and boosts again as a track start
+   does. The same case then reads 1.04 to 1.15 V at the five corners.
+
+   The park transmission gate's PMOS, its gate at vdd, saw 1.505 V at ff_cold, because the falling phi1 gate
+   kicks the floating bottom plate about 0.19 V below ground at the start of hold. The park switch is now an
+   NMOS alone (dhv_park, 4 um), since that kick is always downward, and dhv_tgate has no use left and is
+   removed. rail.vgt_peak_v now includes the park devices, which read 1.08 to 1.32 V.
+
+   With both inputs at the same rail the summing nodes sit near 2 vocm - vin in hold (-0.12 V for both at 1.32 V,
+   lower with the kick), the amplifier's input pair is off, and the outputs fall toward ground. The pass-pair
+   PMOS of xs3 and the reset switch then see 1.55 to 1.72 V (rail_same bench, five corners). The held value of
+   an ordinary sample afterwards is still right. This is not repaired: it needs a sampling scheme whose summing
+   nodes do not follow the input common mode, or the outputs held at vocm before rst_boost lifts the reset gate.
+   rail_same_stress is on the pending list with its figure.
+
+   The figures come from `signoff sim` of phase, rail, rail_same and refsw at the five corners on the working
+   tree before the merge of this change (extracted amplifier, every other cell a schematic). The phase rows are
+   met (gaps 0.44 to 1.35 ns), rail_stress reads 1.20 to 1.43 V and rail_memory 0.002 to 0.047 mV.
 
 3 Calibration logic
 ===================

@@ -263,8 +263,8 @@ everywhere. The faults found are listed in the following table.
 |     | or cal_mode rises mid-hold, while the     |          | cal_mode and holds only when both are low     | 11,337 checks                             |
 |     | macro's outputs collapse to vocm          |          | (design notes 8.4)                            |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
-| F11 | dhv_tgate is listed in four               | minor    | dhv_tgate is now the park switch of the       | every netlist of the macro                |
-|     | configurations but instantiated nowhere   |          | bottom plates (F8)                            |                                           |
+| F11 | dhv_tgate is listed in four               | minor    | Removed; the bottom plates are parked by      | every netlist of the macro                |
+|     | configurations but instantiated nowhere   |          | dhv_park, an NMOS alone (section 9)           |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
 
 8 Review of the output common-mode loop proposal
@@ -303,3 +303,46 @@ cases below were simulated on the schematic at the five corners. The loop that w
 The reviewer found no second stable state in start-up (startup at tt and ff_hot), a small wind-up of the slow node in
 calibration (1.6 mV at the end of a reset) and no effect of the gate capacitor's leakage (0.2 mV at ff_hot). It did
 not run the extracted netlist, mismatch samples or the skewed corners.
+
+9 Review of the rail repair
+===========================
+
+The repair of F8 (design notes 2.6) adds two phases and the park switches, so it was given, with the requirements
+and the plan, to a reviewer who had no part in it. The cases were simulated with scratch decks at the five
+corners, extracted amplifier and schematic switches.
+
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| id  | failing case                              | severity | fix                                           | covered by                                |
++=====+===========================================+==========+===============================================+===========================================+
+| V12 | Leaving calibration closes phi1 at once   | serious  | The park chain starts from phi1e_core and     | phase_calibration; the case was run once  |
+|     | under a boosted summing-node switch, with |          | cal_b, so park stays closed in calibration,   | as a scratch deck, not kept as a row      |
+|     | no park before it, and park is held only  |          | and phi1e_boost waits for boost_ready once    |                                           |
+|     | for the first nanoseconds of calibration. |          | cal_mode falls (design notes 2.7). The same   |                                           |
+|     | With the inputs swapped at the rails      |          | case reads 1.04 to 1.15 V                     |                                           |
+|     | during calibration, xs3 sees 1.563 V at   |          |                                               |                                           |
+|     | ff_cold (1.449 to 1.518 V elsewhere)      |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V13 | The park transmission gate's PMOS sees    | serious  | The park switch is an NMOS alone (dhv_park),  | rail_stress                               |
+|     | 1.505 V at ff_cold: the falling phi1 gate |          | and rail.vgt_peak_v includes it (1.08 to 1.32 |                                           |
+|     | kicks the floating bottom plate 0.19 V    |          | V)                                            |                                           |
+|     | below ground at the start of hold, and    |          |                                               |                                           |
+|     | rail.vgt_peak_v left the park devices out |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V14 | With both inputs at the same rail the     | serious  | None yet: it needs summing nodes that do not  | rail_same_stress (pending)                |
+|     | summing nodes sit near 2 vocm - vin in    |          | follow the input common mode, or the outputs  |                                           |
+|     | hold, the outputs fall toward ground, and |          | held at vocm before the reset boost. Listed   |                                           |
+|     | the xs3 pass-pair PMOS and the reset      |          | as pending                                    |                                           |
+|     | switch see 1.55 to 1.72 V                 |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V15 | Park and the unboosted phi1e pass pair    | minor    | The claim corrected; the late boost, not the  | rail_stress                               |
+|     | are too slow at the slow corners (35 ns   |          | park, keeps xs3 under 1.45 V                  |                                           |
+|     | against 5 ns of park at ss_cold), so the  |          |                                               |                                           |
+|     | note's claim that the jump at phi1 is at  |          |                                               |                                           |
+|     | most vdd - vocm was false                 |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+
+The reviewer found no fault in the track settling (33 uV at ff_hot against 0.4 mV), in the park's charge injection
+(rail_memory at most 0.051 mV) or in the gaps between park, phi1 and phi2 (park opens 0.72 to 1.85 ns before phi1
+closes). It also saw that with reset held through start-up the summing-node boost is never charged, so the first
+calibration after power-up runs with that switch unboosted. The cal rows, which start the same way, are met, so
+no change was made.

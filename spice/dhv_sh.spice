@@ -11,7 +11,7 @@
 + t0 t1 t2 t3 t4 t5 vdd vss
 
 * phases
-xphase  clk cal_mode amp_rst phi1e phi1e_b phi1e_boost phi1e_boost_b park park_b
+xphase  clk cal_mode amp_rst phi1e phi1e_b phi1e_boost phi1e_boost_b park
 +       phi1 phi1_b phi2 phi2_b rst_o rst_o_b rst_boost rst_boost_b vdd vss dhv_phase
 
 * input switches, track
@@ -29,8 +29,8 @@ xcbp    xp  vss cparasitic c=40f
 xcbn    xn  vss cparasitic c=40f
 
 * bottom plates parked at vocm before phi1 closes
-xpkp    xp  vocm park park_b vdd vss dhv_tgate
-xpkn    xn  vocm park park_b vdd vss dhv_tgate
+xpkp    xp  vocm park vss dhv_park
+xpkn    xn  vocm park vss dhv_park
 
 * summing nodes to vocm, bottom-plate phase
 xs3     sp  vocm sn vocm phi1e phi1e_b phi1e_boost phi1e_boost_b vocm vdd vss dhv_refsw
