@@ -38,9 +38,10 @@ cloadn  outn 0 1p
 
 * The slow common-mode path settles over about a microsecond from the
 * operating point, so the holds read are the last four of seven, as in the
-* settle deck. reltol 1e-3 moves the figures by under 0.01 mV.
+* settle deck. reltol 1e-3 moves the figures by under 0.01 mV. Steps of 5 ns
+* lost two of 100 mismatch samples to "timestep too small" at a track start.
 .option reltol=1e-3
-.tran 0.1n 1400n 0 5n
+.tran 0.1n 1400n 0 2n
 
 * common mode at the end of each hold
 .param vocm_ref={vocm}
