@@ -849,6 +849,10 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    the held values carry a memory of the previous sample, and model.match_mv reads 9.04 mV there (0.011 mV at
    tt) in `signoff sim` runs of the patched working tree.
 
+   With the slow common-mode path (1.13) the faulted amplifier holds its output common mode at ss_cold as well,
+   the model bench gives figures there, and sfdr reads 47.7 dB at ss_cold (three of five corners under 66 dB) in
+   the `signoff run` of commit cfe7e6f, so the fault is caught and its row is off the pending list.
+
 8.4 Held sample kept through reset
    The model changed its held target only on clk edges, so a reset asserted during hold left the sample on its
    outputs until the next rising clk edge. In the macro, reset sets the synchroniser at once, which raises
