@@ -7,11 +7,17 @@ boosted gates referenced to vocm, so they stay on at mid-rail at 1.08 V. At powe
 amplifier offset with a StrongARM comparator and sets a signed 6-bit trim code in a current DAC on the
 first-stage nodes.
 
+The output common mode is held by a fast loop through the second-stage sinks and a slow loop that sets the fast
+loop's DC point, so it stays within a few millivolts of vocm over mismatch at every corner. At the start of track
+the bottom plates are parked at vocm before the input switches close, and every boosted gate is lifted only after
+its node has reached its reference level, so inputs anywhere between the rails keep every device under 1.45 V.
+
 ## 1 Block diagram
 
 ```
             200R        phi1              Cs 1 pF
   inp  ---/\/\/---[ bootsw ]--- xp ---------||--------- sp ---[ refsw phi1e ]--- vocm
+                                +--[ tgate park ]-- vocm  |
                                 |                        |
                     [ bootsw phi2 ]                       |    +-------------------------+
                                 |                        +--->| in-               outp |---+--- outp  1 pF
@@ -20,7 +26,7 @@ first-stage nodes.
   inn  (mirror image: xn, sn on in+, phi2 to outn) ------+    | dhv_amp  dhv_trim  bias |   |
                                                               +----------+--------------+   |
                                                     rst_o: outp-outn, a1-a2 |  trim[5:0]    |
-  clk ------> dhv_phase --> phi1e phi1 phi2 rst_o                           |               v
+  clk ------> dhv_phase --> park phi1e phi1 phi2 rst_o                      |               v
   reset, cal_start --> dhv_cal (SystemVerilog) --> trim[5:0], cal_done <----+--- dhv_comp <-+
   ib   ------> dhv_bias --> amplifier and trim DAC currents
 ```
