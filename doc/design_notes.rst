@@ -236,6 +236,11 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    hold_cm_step deck now reads its final value 2.7 us after the step. At 300 ns after the step the follow was 101
    to 107 % and the overshoot read 3 to 7 points lower than against the true final value.
 
+   In the CI run of commit f74324a, with the rail repair (2.6, 2.7) in place, the end-of-hold output common mode of
+   cm_hold over 20 samples per corner has a mean of 0.6 to 2.4 mV and a sigma of 1.26 to 1.33 mV (last hold),
+   output_cm_mismatch reads at most 6.71 mV (ss_cold sample 10), the overshoot 16.3 to 18.6 % and pm_cm_output
+   54.5 to 56.1 deg.
+
 2 Switches, phases and comparator
 =================================
 

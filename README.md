@@ -43,27 +43,28 @@ every row of the specification and of the project, with its typical and worst va
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
 the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row has them, its
 fixed-seed mismatch samples. Every figure is from the `signoff run signoff/dhavek.toml` of `.ci/run` on a clean
-clone of commit 68c4b8a (extracted amplifier, verdict SIGNOFF OPEN, 1369 s on 8 cores, 146.9 CPU minutes).
+clone of commit f74324a (extracted amplifier, verdict SIGNOFF OPEN, 3614 s on 8 cores and 260.7 CPU minutes while
+make yield and make crossings ran on the same machine).
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0023 mV | 0.0071 mV (ff_hot) | settle |
-| offset_trimmed (offset.trimmed_mv) | at most 1.5 mV | | 0.707 mV (ff_hot sample 10) | offset, 20 samples |
-| offset_untrimmed, stretch (offset.untrimmed_mv) | at most 20 mV | | 3.74 mV (ss_hot sample 3) | offset, 20 samples |
-| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.604 mV (ff_hot sample 1) | cal, 2 samples |
+| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0024 mV | 0.0217 mV (ff_hot) | settle |
+| offset_trimmed (offset.trimmed_mv) | at most 1.5 mV | | 0.656 mV (ff_hot sample 1) | offset, 20 samples |
+| offset_untrimmed, stretch (offset.untrimmed_mv) | at most 20 mV | | 3.48 mV (ff_hot sample 12) | offset, 20 samples |
+| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.776 mV (ff_cold sample 1) | cal, 2 samples |
 | cal_code_holds (cal.code_moves) | at most 0 | | 0 (every sample) | cal, 2 samples |
 | dc_gain (ol.gain_db) | at least 60 dB | 67.5 dB | 63.2 dB (ff_hot) | ol |
-| pm_differential (loop_dm.pm_deg) | at least 50 deg | 67.3 deg | 62.4 deg (ff_cold) | loop_dm |
+| pm_differential (loop_dm.pm_deg) | at least 50 deg | 66.4 deg | 61.3 deg (ff_cold) | loop_dm |
 | pm_cm_first_stage (loop_cm1.pm_deg), worse of calibration and hold | at least 50 deg | 53.5 deg | 52.8 deg (ff_cold) | loop_cm1 |
-| pm_cm_output (loop_cm2.pm_deg), worse of calibration and hold | at least 50 deg | 54.5 deg | 52.3 deg (ff_hot) | loop_cm2 |
-| startup (startup.err_mv), reset held, clk low | at most 20 mV | 2.82 mV | 12.9 mV (ff_hot) | startup, whole macro |
-| output_cm (settle.vocm_err_mv) | at most 20 mV | 1.58 mV | 13.0 mV (ff_hot) | settle |
-| supply_current (function.idd_ua) | at most 1200 uA, tt | 423 uA | | function |
-| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 105.4 dB | | function |
-| noise, stretch (noise.held_uv, an estimate) | at most 200 uV rms | 118 uV | 146 uV (ff_hot) | noise |
-| sfdr (model.sfdr_db), model with this corner's parameters | at least 66 dB | 113.5 dB | 104.0 dB (ss_hot) | model |
-| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0110 mV | 0.0133 mV (ff_hot) | model |
-| logic_bench (logic.failures), 11,222 checks on the model, Icarus | at most 0 | 0 | | logic |
+| pm_cm_output (loop_cm2.pm_deg), worse of calibration and hold | at least 50 deg | 55.3 deg | 54.5 deg (ff_cold) | loop_cm2 |
+| startup (startup.err_mv), reset held, clk low | at most 20 mV | 2.82 mV | 12.1 mV (ss_cold) | startup, whole macro |
+| output_cm (settle.vocm_err_mv) | at most 20 mV | 2.15 mV | 3.48 mV (ss_cold) | settle |
+| supply_current (function.idd_ua) | at most 1200 uA, tt | 433 uA | | function |
+| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 101.4 dB | | function |
+| noise, stretch (noise.held_uv, an estimate) | at most 200 uV rms | 117 uV | 144 uV (ff_hot) | noise |
+| sfdr (model.sfdr_db), model with this corner's parameters | at least 66 dB | 113.4 dB | 103.7 dB (ss_hot) | model |
+| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0135 mV | 0.0218 mV (ss_hot) | model |
+| logic_bench (logic.failures), 11,337 checks on the model, Icarus | at most 0 | 0 | | logic |
 | logic_reset (logic.unknown_outputs), RTL in Icarus | at most 0 | 0 | | logic |
 | flow_slack (flow.worst_slack_ns), routed, slow and fast Liberty | at least 0 ns | 0.126 ns (fast, hold) | | flow |
 | flow_derate (flow.derate_pct) | at least 5 % | 5 % | | flow |
@@ -75,33 +76,37 @@ right-half-plane pole, and the margin is 2 asin(dmin/2), where dmin is the close
 -1. The row takes the worse of the two.
 
 The project adds its own rows for what the design reviews found. The main ones are listed below, from the same CI
-run of commit 68c4b8a. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
-others simulate the macro with the extracted amplifier.
+run of commit f74324a. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
+others simulate the macro with the extracted amplifier. rail_same_stress is not met and is on the pending list.
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0100 mV | 0.0110 mV (ss_cold) | settle |
-| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0126, 0.0031 mV | settle, 10 samples at ss_cold |
-| output_cm_mismatch (settle.vocm_err_mv) | at most 20 mV | | 13.9 mV (ss_cold sample 4) | settle, 10 samples at ss_cold |
-| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 103.6 dB (ss_cold) | function at ss_cold |
-| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 3.21 mV | 11.8 mV (ss_cold) | hold_cm_step |
-| hold_cm_overshoot (hold_cm_step.overshoot_pct) | at most 20 % | 20.6 % | 25.5 % (ff_cold), unmet | hold_cm_step |
+| output_cm_mismatch (cm_hold.vocm_err_mv) | at most 20 mV | | 6.71 mV (ss_cold sample 10) | cm_hold, 20 samples at each corner |
+| output_loop_gain (loop_cm2.cal_dc_db), at 10 Hz | at least 40 dB | 57.4 dB | 53.0 dB (ss_hot) | loop_cm2 |
+| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0074 mV | 0.0094 mV (ss_cold) | settle |
+| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0120, 0.0099 mV | settle, 10 samples at ss_cold |
+| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 104.8 dB (ss_cold) | function at ss_cold |
+| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 4.57 mV | 4.57 mV (tt) | hold_cm_step |
+| hold_cm_overshoot (hold_cm_step.overshoot_pct), final value 2.7 us after the step | at most 20 % | 16.8 % | 18.6 % (ss_cold) | hold_cm_step |
+| rail_stress (rail.vgt_peak_v), each input at 0 V and at vdd | at most 1.45 V | 1.28 V | 1.43 V (ff_hot) | rail |
+| rail_memory (rail.memory_mv), +0.4 V right after a rail sample | at most 0.8 mV | 0.0107 mV | 0.0467 mV (ss_hot) | rail |
+| rail_same_stress (rail_same.vgt_peak_v), both inputs at one rail | at most 1.45 V | 1.64 V | 1.72 V (ff_cold), unmet | rail_same |
 | trim_supply_drift (offset_drift.supply_held_mv) | at most 1.5 mV | 0.947 mV | 0.947 mV (tt) | offset_drift |
-| cal_temperature_drift (offset_drift.held_mv) | at most 1.5 mV | 0.324 mV | 0.386 mV (ss_cold) | offset_drift |
-| startup_clock_high (startup.err_mv), clk following the supply | at most 20 mV | 2.82 mV | 12.9 mV (ff_hot) | startup, whole macro |
-| bootstrap_stress (settle.vgt_peak_v) | at most 1.45 V | 1.24 V | 1.30 V (ff_cold) | settle |
-| refsw_resistance (refsw.ron_max_ohm) | at most 5000 ohm | 465 ohm | 833 ohm (ss_cold) | refsw |
-| refsw_stress (refsw.vgt_peak_v) | at most 1.45 V | 1.24 V | 1.35 V (ff_cold) | refsw |
+| cal_temperature_drift (offset_drift.held_mv) | at most 1.5 mV | 0.324 mV | 0.386 mV (ss_hot) | offset_drift |
+| startup_clock_high (startup.err_mv), clk following the supply | at most 20 mV | 2.82 mV | 12.1 mV (ss_cold) | startup, whole macro |
+| bootstrap_stress (settle.vgt_peak_v) | at most 1.45 V | 1.07 V | 1.15 V (ff_cold) | settle |
+| refsw_resistance (refsw.ron_max_ohm) | at most 5000 ohm | 462 ohm | 817 ohm (ss_cold) | refsw |
+| refsw_stress (refsw.vgt_peak_v) | at most 1.45 V | 1.22 V | 1.34 V (ss_cold) | refsw |
 | trim_step (offset.step_mv) | 0.5 to 0.8 mV | 0.595 mV | 0.566 to 0.632 mV | offset |
 | cal_time (cal.done_us) | at most 28 us | 26.8 us | 26.8 us | cal |
-| switch_resistance (bootsw.ron_max_ohm) | at most 150 ohm | 17.5 ohm | 27.6 ohm (ss_hot) | bootsw |
-| phase_gap_min, phase_gap_max | 0.3 to 1.5 ns | 0.63 to 0.78 ns | 0.44 (ff_cold) to 1.21 ns (ss_hot) | phase |
+| switch_resistance (bootsw.ron_max_ohm) | at most 150 ohm | 17.5 ohm | 27.4 ohm (ss_hot) | bootsw |
+| phase_gap_min, phase_gap_max | 0.3 to 1.5 ns | 0.65 to 0.85 ns | 0.44 (ff_cold) to 1.35 ns (ss_hot) | phase |
 | comparator_offset (sigma) | at most 20 mV | 5.29 mV | | comp_offset, 20 samples at tt |
 
 The drawn amplifier has its own configuration, `signoff/dhv_amp.toml` (kind analog: zero DRC errors, LVS match,
-capacitance extraction, one DC row on the amplifier alone and the planted layout fault). It is 64.4 x 173.2 um
-(11,157 um2 in the CI run of commit 68c4b8a) with 705 fF of wiring capacitance. The project's own measurements of LU.b and of the wide-metal
-spacing rules (`make rules`) find no violation on it.
+capacitance extraction, one DC row on the amplifier alone and the planted layout fault). It is 64.4 x 204.4 um
+(13,132 um2 in the CI run of commit f74324a) with 809 fF of wiring capacitance in its extraction. The project's own
+measurements of LU.b and of the wide-metal spacing rules (`make rules`) find no violation on it.
 
 ![hold amplifier layout](doc/plots/dhv_amp_layout.png)
 
@@ -151,8 +156,8 @@ make datasheet  # datasheet tables and curves from the last signoff run (DATASHE
 Two longer runs are kept out of CI and their results are recorded in the design notes.
 
 ```
-make yield      # 200 mismatch samples at 1.08 V, slow, -40 C: trim search, then settling (yield/)
-make crossings  # each block's shortest bench at the crossings of the ranges (signoff/crossings/)
+make yield      # 200 mismatch samples at 1.08 V, slow, -40 C: trim search, settling, output common mode (yield/)
+make crossings  # each block's shortest bench and every whole-macro deck at the crossings, sf and fs included
 ```
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off.
