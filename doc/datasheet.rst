@@ -154,10 +154,10 @@ commit f74324a, with the amplifier extracted.
 =======
 
 make yield runs 200 fixed-seed mismatch samples at 1.08 V, slow, -40 C. Each sample finds its trim code by DC and
-then runs the settle transient at that code. On commit 1f46012 all 200 samples met settling (0.8 mV), hold memory
-(0.8 mV) and trimmed offset (1.5 mV), a share of 1.0 against the stretch row of 0.97. Sample 74 read 21.4 mV of
-output common mode against the 20 mV of output_cm, and eight more read 17 to 19 mV; that figure is not part of the
-yield row, and it stays on the pending list.
+then runs the settle transient at that code. On the circuit of commit f74324a all 200 samples met settling
+(0.8 mV), hold memory (0.8 mV), trimmed offset (1.5 mV) and output common mode (20 mV), a share of 1.0 against
+the stretch row of 0.97. The worst output common mode was 9.90 mV (sample 140) and the worst trimmed offset
+0.633 mV (sample 86).
 
 9 Open items
 ============

@@ -775,6 +775,16 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    output loop is being redesigned, so these figures will be rerun on the final circuit. No other row is
    missed, and no block stopped working with the new start.
 
+6.5 Yield on the slow common-mode path
+   `make yield` was rerun on the final circuit (the slow common-mode path of 1.13 and the rail repair of 2.6 and
+   2.7, the tree of commit 573f0c1, which f74324a only documents). It ended SIGNOFF PASS after 75 minutes on 4
+   cores, with make crossings and a CI run on the same machine. All 200 samples met hold settling, hold memory
+   and trimmed offset (yield 1.0 against 0.97), and all 200 also met output_cm (yield_with_output_cm 1.0). The
+   worst figures were 0.0253 mV of settling error (sample 95), 0.0174 mV of hold memory (sample 20), 0.633 mV
+   of trimmed offset (sample 86) and 9.90 mV of output common mode (sample 140), with a mean of 4.28 mV over the
+   200 samples (before 21.4 mV worst, sample 74). The largest untrimmed offset was 4.67 mV (code -9, sample 104).
+   No sample failed.
+
 7 Logic flow
 ============
 
