@@ -336,6 +336,12 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    nodes do not follow the input common mode, or the outputs held at vocm before rst_boost lifts the reset gate.
    rail_same_stress is on the pending list with its figure.
 
+   Attempt 1, withdrawn: the PMOS of both pass pairs of dhv_refsw removed, since the off PMOS with its gate at vdd
+   looked like the device under stress. rail_same still read 1.73 V at ff_cold (1.64 V at ss_cold), and rail
+   rose to 1.52 V at ss_cold and 1.51 V at tt (`signoff sim` of rail and rail_same at ff_cold, ss_cold and tt on a
+   scratch copy of commit 573f0c1), so the overstressed device is not the pass-pair PMOS alone and the change was
+   not kept.
+
    The figures come from `signoff sim` of phase, rail, rail_same and refsw at the five corners on the working
    tree before the merge of this change (extracted amplifier, every other cell a schematic). The phase rows are
    met (gaps 0.44 to 1.35 ns), rail_stress reads 1.20 to 1.43 V and rail_memory 0.002 to 0.047 mV.
