@@ -169,7 +169,7 @@ item               state
 =================  =========================================================================================
 rail_same_stress   1.72 V at ff_cold against 1.45 V with both inputs sampled at the same rail; the summing
                    nodes follow the input common mode in hold and the outputs fall toward ground, so the
-                   phi1e pass-pair PMOS and the reset switch see over 1.45 V. One repair has been tried and withdrawn
+                   phi1e switch and the reset switch see over 1.45 V. One repair has been tried and withdrawn
 =================  =========================================================================================
 
 10 Layout

@@ -330,8 +330,8 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    removed. rail.vgt_peak_v now includes the park devices, which read 1.08 to 1.32 V.
 
    With both inputs at the same rail the summing nodes sit near 2 vocm - vin in hold (-0.12 V for both at 1.32 V,
-   lower with the kick), the amplifier's input pair is off, and the outputs fall toward ground. The pass-pair
-   PMOS of xs3 and the reset switch then see 1.55 to 1.72 V (rail_same bench, five corners). The held value of
+   lower with the kick), the amplifier's input pair is off, and the outputs fall toward ground. Devices of xs3
+   and of the reset switch then see 1.55 to 1.72 V (rail_same bench, five corners). The held value of
    an ordinary sample afterwards is still right. This is not repaired: it needs a sampling scheme whose summing
    nodes do not follow the input common mode, or the outputs held at vocm before rst_boost lifts the reset gate.
    rail_same_stress is on the pending list with its figure.

@@ -328,11 +328,11 @@ corners, extracted amplifier and schematic switches.
 |     | below ground at the start of hold, and    |          |                                               |                                           |
 |     | rail.vgt_peak_v left the park devices out |          |                                               |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
-| V14 | With both inputs at the same rail the     | serious  | None yet: it needs summing nodes that do not  | rail_same_stress (pending)                |
-|     | summing nodes sit near 2 vocm - vin in    |          | follow the input common mode, or the outputs  |                                           |
-|     | hold, the outputs fall toward ground, and |          | held at vocm before the reset boost. Listed   |                                           |
-|     | the xs3 pass-pair PMOS and the reset      |          | as pending                                    |                                           |
-|     | switch see 1.55 to 1.72 V                 |          |                                               |                                           |
+| V14 | With both inputs at the same rail the     | serious  | None kept: dropping the pass-pair PMOS did    | rail_same_stress (pending)                |
+|     | summing nodes sit near 2 vocm - vin in    |          | not lower it (design notes 2.7). It needs     |                                           |
+|     | hold, the outputs fall toward ground, and |          | summing nodes that do not follow the input    |                                           |
+|     | devices of xs3 and of the reset switch    |          | common mode, or the outputs held at vocm      |                                           |
+|     | see 1.55 to 1.72 V                        |          | before the reset boost. Listed as pending     |                                           |
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
 | V15 | Park and the unboosted phi1e pass pair    | minor    | The claim corrected; the late boost, not the  | rail_stress                               |
 |     | are too slow at the slow corners (35 ns   |          | park, keeps xs3 under 1.45 V                  |                                           |
