@@ -791,6 +791,110 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    200 samples (before 21.4 mV worst, sample 74). The largest untrimmed offset was 4.67 mV (code -9, sample 104).
    No sample failed.
 
+6.6 Crossings on the final circuit
+   `make crossings` was rerun on the final circuit (the tree of commit 573f0c1) with the eight sf and fs corners
+   of 6.4 and the benches cm_hold, rail, startup and refsw added. The `signoff run` of the configuration was
+   stopped during the function deck, because with CI and make yield on the same machine it would not have ended
+   in the session. Its finished runs (block benches, settle, hold_cm_step and cal at all twelve corners) are given
+   below, with cm_hold, rail, startup and refsw from a `signoff sim` of the same configuration and tree. The
+   function deck was not rerun at the crossings on this circuit (6.4 gives it on the previous output loop, 86.6
+   dB worst). Every row shown is met at every crossing. The closest are rail_stress, 1.448 V at ff_passive_wcs
+   against 1.45 V, and dc_gain, 61.7 dB at ff_hot_low against 60 dB. hold_cm_overshoot, which missed at five of
+   the skewed corners on the previous loop, reads 14.0 to 18.6 %. The corners are named ss_cold, ff_hot_low,
+   ss_passive_bcs and ff_passive_wcs as in 6.1, and sf and fs at cold (c) or hot (h) and 1.08 V (l) or 1.32 V
+   (h). startup is read with the 1 us ramp only.
+
+   ========================  ========  ========  ========  ========
+   row                       ss_cold   ff_hot_l  ss_bcs    ff_wcs  
+   ========================  ========  ========  ========  ========
+   switch_resistance (ohm)   26.69     23.70     30.39     15.60   
+   switch_stress (V)         0.9299    0.8849    0.9053    1.099   
+   phase_gap_min (ns)        0.7394    0.7986    0.7283    0.6498  
+   phase_gap_max (ns)        1.055     1.046     1.044     0.8183  
+   comparator (ns)           0.9346    0.4136    0.9201    0.2977  
+   dc_gain (dB)              68.57     61.71     68.37     63.62   
+   pm_differential (deg)     69.83     63.50     64.05     69.60   
+   pm_cm_first_stage (deg)   53.72     54.94     53.89     53.93   
+   pm_cm_output (deg)        55.23     55.29     54.83     55.67   
+   offset_trimmed (mV)       0.1357    0.1954    0.1360    0.2175  
+   trim_step (mV)            0.5661    0.6030    0.5673    0.6278  
+   hold_settling (mV)        0.00021   0.0121    0.00106   0.0330  
+   hold_memory (mV)          0.00944   0.00133   0.0118    0.00443 
+   output_cm (mV)            3.476     0.1930    3.024     1.883   
+   bootstrap_stress (V)      1.093     0.9236    1.062     1.153   
+   hold_cm_error (mV)        3.977     2.063     4.465     2.154   
+   hold_cm_overshoot (%)     18.57     14.00     18.62     15.65   
+   cal_offset (mV)           0.1612    0.2251    0.1693    0.2431  
+   cal_time (us)             26.80     26.80     26.80     26.80   
+   output_cm_hold (mV)       3.211     0.1253    2.864     1.739   
+   rail_stress (V)           1.216     1.130     1.203     1.448   
+   rail_memory (mV)          0.00171   0.0475    0.0458    0.0349  
+   startup (mV)              12.14     7.352     12.18     5.497   
+   refsw_resistance (ohm)    816.8     488.5     872.5     315.2   
+   refsw_stress (V)          1.336     1.092     1.339     1.328   
+   ========================  ========  ========  ========  ========
+
+   ========================  ========  ========  ========  ========
+   row                       sf_c_l    sf_h_l    sf_c_h    sf_h_h  
+   ========================  ========  ========  ========  ========
+   switch_resistance (ohm)   26.11     26.68     13.87     16.80   
+   switch_stress (V)         0.9174    0.9157    1.119     1.113   
+   phase_gap_min (ns)        0.6459    0.8900    0.4879    0.6985  
+   phase_gap_max (ns)        0.9494    1.208     0.6675    0.9086  
+   comparator (ns)           0.6311    0.5385    0.3866    0.3763  
+   dc_gain (dB)              68.04     62.89     69.88     64.24   
+   pm_differential (deg)     66.38     66.61     66.19     67.80   
+   pm_cm_first_stage (deg)   53.54     54.37     52.77     53.66   
+   pm_cm_output (deg)        54.91     55.79     55.04     55.76   
+   offset_trimmed (mV)       0.1395    0.1687    0.1784    0.1993  
+   trim_step (mV)            0.5747    0.5849    0.6119    0.6126  
+   hold_settling (mV)        0.00010   0.00928   0.00231   0.0244  
+   hold_memory (mV)          0.0113    0.00547   0.00972   0.00800 
+   output_cm (mV)            1.920     1.701     2.691     3.113   
+   bootstrap_stress (V)      1.047     0.9536    1.179     1.160   
+   hold_cm_error (mV)        4.346     2.570     5.274     4.020   
+   hold_cm_overshoot (%)     16.79     16.27     17.71     18.42   
+   cal_offset (mV)           0.1671    0.1903    0.2117    0.2237  
+   cal_time (us)             26.80     26.80     26.80     26.80   
+   output_cm_hold (mV)       1.800     1.494     2.609     2.997   
+   rail_stress (V)           1.181     1.149     1.403     1.429   
+   rail_memory (mV)          0.0461    0.0634    0.0372    0.0635  
+   startup (mV)              8.839     4.643     3.115     8.614   
+   refsw_resistance (ohm)    656.2     596.9     363.7     374.7   
+   refsw_stress (V)          1.260     1.140     1.345     1.333   
+   ========================  ========  ========  ========  ========
+
+   ========================  ========  ========  ========  ========
+   row                       fs_c_l    fs_h_l    fs_c_h    fs_h_h  
+   ========================  ========  ========  ========  ========
+   switch_resistance (ohm)   22.46     23.81     13.09     16.15   
+   switch_stress (V)         0.9084    0.9052    1.106     1.095   
+   phase_gap_min (ns)        0.6459    0.9111    0.4768    0.7032  
+   phase_gap_max (ns)        0.9050    1.177     0.6266    0.8871  
+   comparator (ns)           0.6056    0.5179    0.3564    0.3598  
+   dc_gain (dB)              67.71     61.80     70.09     65.23   
+   pm_differential (deg)     65.76     62.42     65.48     67.13   
+   pm_cm_first_stage (deg)   53.71     55.30     52.83     53.94   
+   pm_cm_output (deg)        54.72     55.75     54.90     55.64   
+   offset_trimmed (mV)       0.1624    0.2034    0.1901    0.2198  
+   trim_step (mV)            0.5869    0.5925    0.6213    0.6197  
+   hold_settling (mV)        0.00209   0.00595   0.00376   0.0264  
+   hold_memory (mV)          0.0102    0.00220   0.00843   0.00046 
+   output_cm (mV)            1.326     0.8575    1.866     2.156   
+   bootstrap_stress (V)      1.034     0.9492    1.170     1.151   
+   hold_cm_error (mV)        3.881     2.052     4.523     3.528   
+   hold_cm_overshoot (%)     16.01     14.96     16.78     16.33   
+   cal_offset (mV)           0.1931    0.2320    0.2249    0.2498  
+   cal_time (us)             27.00     27.00     26.80     27.00   
+   output_cm_hold (mV)       1.230     0.7540    1.822     2.090   
+   rail_stress (V)           1.203     1.148     1.416     1.421   
+   rail_memory (mV)          0.0275    0.0606    0.0343    0.0481  
+   startup (mV)              13.16     10.16     0.6532    3.859   
+   refsw_resistance (ohm)    635.3     587.6     339.6     359.9   
+   refsw_stress (V)          1.208     1.098     1.339     1.331   
+   ========================  ========  ========  ========  ========
+
+
 7 Logic flow
 ============
 
