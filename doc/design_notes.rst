@@ -534,6 +534,17 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    runs then finish without a "behind" message from the shim, and the figures are those of the runs that had
    finished before (12.14 mV worst, ss_cold). The circuit is unchanged.
 
+4.9 CI time with the new rows
+   The rows of the output common mode at every corner add 100 cm_hold runs of 1.4 us each, and the rail, rail_same,
+   longer hold_cm_step and guarded startup runs add about 10 CPU minutes more. The clean-clone CI run of commit
+   f74324a ended with rc 0 (dhavek SIGNOFF OPEN, dhv_amp SIGNOFF PASS) in 3614 s and 260.7 CPU minutes, and the run
+   of ea746fa in 2552 s and 222.3 CPU minutes, but make yield (4 cores) and make crossings (3 to 4 cores) ran on
+   the same 8 cores at the same time, and each cm_hold run then took 41 s against about 20 s with the machine
+   less loaded. From the CI run of 68c4b8a (146 CPU minutes) and about 20 s a run for cm_hold, a run alone is
+   estimated at 185 to 195 CPU minutes, close to the aim of 200. It has not been timed alone, so the aim is on the
+   pending list. If it is over, cm_hold can read fewer holds before the slow path settles only at the cost of its
+   agreement with the settle deck, so a shorter deck needs that check again.
+
 5 Layout
 ========
 
