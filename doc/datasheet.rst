@@ -170,6 +170,8 @@ item               state
 rail_same_stress   1.72 V at ff_cold against 1.45 V with both inputs sampled at the same rail; the summing
                    nodes follow the input common mode in hold and the outputs fall toward ground, so the
                    phi1e switch and the reset switch see over 1.45 V. One repair has been tried and withdrawn
+CI CPU time        not shown under 200 minutes: 260.7 and 222.3 CPU minutes in two clean-clone runs that shared
+                   the machine with make yield and make crossings, about 185 to 195 estimated alone
 =================  =========================================================================================
 
 10 Layout

@@ -542,8 +542,8 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    the same 8 cores at the same time, and each cm_hold run then took 41 s against about 20 s with the machine
    less loaded. From the CI run of 68c4b8a (146 CPU minutes) and about 20 s a run for cm_hold, a run alone is
    estimated at 185 to 195 CPU minutes, close to the aim of 200. It has not been timed alone, so the aim is on the
-   pending list. If it is over, cm_hold can read fewer holds before the slow path settles only at the cost of its
-   agreement with the settle deck, so a shorter deck needs that check again.
+   pending list. If it is over, a shorter cm_hold deck is the first place to look, and its agreement with the
+   settle deck must then be checked again.
 
 5 Layout
 ========
