@@ -55,8 +55,8 @@ let offset = (held1 + held2 + held3 + held4) / 4 * 1e3
 
 * peak gate-to-terminal voltage of the reference switches
 * The window opens at 100 ns because the logic bridges start low, so for the
-* first nanoseconds after the operating point the reset booster runs with
-* both outputs near ground. A real power-up ramps the supply under reset.
+* first nanoseconds after the operating point the boosters run from an
+* unsettled start. A real power-up ramps the supply under reset.
 let summing_gate = v(xdut.xanalog.xs3.boot)
 let reset_gate = v(xdut.xanalog.xrst.boot)
 let vgt_peak_v = 0
@@ -65,7 +65,7 @@ foreach node xdut.xanalog.sp xdut.xanalog.sn vocm
   meas tran stress max gap from=100n to=31u
   let vgt_peak_v = stress gt vgt_peak_v ? stress : vgt_peak_v
 end
-foreach node outp outn xdut.xanalog.a1 xdut.xanalog.a2
+foreach node xdut.xanalog.a1 xdut.xanalog.a2
   let gap = abs(reset_gate - v($node))
   meas tran stress max gap from=100n to=31u
   let vgt_peak_v = stress gt vgt_peak_v ? stress : vgt_peak_v

@@ -1,6 +1,6 @@
 * Dhavek output common mode at the end of hold
 * ----------------------------------------------------------------------------
-* cm_hold.sp   output common mode over two full-scale holds
+* cm_hold.sp   output common mode at the end of full-scale holds
 * ----------------------------------------------------------------------------
 .include spice/dhv_sh.spice
 
@@ -9,7 +9,7 @@ vdd     vdd  0  {vdd}
 vocm    vocm 0  {vocm}
 iib     ib   0  {ibias}
 
-* clock, 5 MHz, seven track and hold cycles
+* clock, 5 MHz, five track and hold cycles
 vclk    clks 0  pulse({vdd} 0 99.75n 0.5n 0.5n 99.5n 200n)
 rclk    clks clk 50
 
@@ -37,21 +37,18 @@ cloadn  outn 0 1p
 .ic v(dec)=0 v(xdut.decb)={vdd}
 
 * The slow common-mode path settles over about a microsecond from the
-* operating point, so the holds read are the last four of seven, as in the
-* settle deck. reltol 1e-3 moves the figures by under 0.01 mV. Steps of 5 ns
-* lost two of 100 mismatch samples to "timestep too small" at a track start.
+* operating point, so the holds read are the fourth and fifth, one of each
+* sign. Against the last four of seven they differ by under 0.2 mV at every
+* corner. reltol 1e-3 moves the figures by under 0.01 mV. Steps of 5 ns lost
+* two of 100 mismatch samples to "timestep too small" at a track start.
 .option reltol=1e-3
-.tran 0.1n 1400n 0 2n
+.tran 0.1n 1000n 0 2n
 
 * common mode at the end of each hold
 .param vocm_ref={vocm}
 .meas tran cm4 find par('(v(outp)+v(outn))/2') at=799.5n
 .meas tran cm5 find par('(v(outp)+v(outn))/2') at=999.5n
-.meas tran cm6 find par('(v(outp)+v(outn))/2') at=1199.5n
-.meas tran cm7 find par('(v(outp)+v(outn))/2') at=1399.5n
 .meas tran cmerr4_mv param='(cm4-vocm_ref)*1e3'
 .meas tran cmerr5_mv param='(cm5-vocm_ref)*1e3'
-.meas tran cmerr6_mv param='(cm6-vocm_ref)*1e3'
-.meas tran cmerr7_mv param='(cm7-vocm_ref)*1e3'
-.meas tran vocm_err_mv param='max(max(abs(cmerr4_mv), abs(cmerr5_mv)), max(abs(cmerr6_mv), abs(cmerr7_mv)))'
+.meas tran vocm_err_mv param='max(abs(cmerr4_mv), abs(cmerr5_mv))'
 .end

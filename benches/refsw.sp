@@ -66,7 +66,7 @@ rpb1    lo pb1 10k
 rpb2    hi pb2 10k
 rqb1    hi qb1 10k
 rqb2    lo qb2 10k
-xb      pb1 pb2 qb1 qb2 ph phb ph phb vocm vdd 0 dhv_refsw
+xb      pb1 pb2 qb1 qb2 ph phb ph phb vocm vdd 0 dhv_rstsw
 cpb1    pb1 0 1.1p
 cpb2    pb2 0 1.1p
 cqb1    qb1 0 0.2p
@@ -82,6 +82,17 @@ cpc1    pc1 0 1.1p
 cpc2    pc2 0 1.1p
 cqc1    qc1 0 0.2p
 cqc2    qc2 0 0.2p
+
+* reset cell, booster off, ends at the rails
+rpd1    0   pd1 10k
+rpd2    vdd pd2 10k
+rqd1    vdd qd1 10k
+rqd2    0   qd2 10k
+xd      pd1 pd2 qd1 qd2 ph phb off offb vocm vdd 0 dhv_rstsw
+cpd1    pd1 0 1.1p
+cpd2    pd2 0 1.1p
+cqd1    qd1 0 0.2p
+cqd2    qd2 0 0.2p
 
 .tran 0.1n 27u 0 2n
 
@@ -129,7 +140,7 @@ cqc2    qc2 0 0.2p
 + from=200n to=27u
 .meas tran bg_a3  max par('max(max(max(abs(v(xa3.pg)-v(xa3.top)), abs(v(ph)-v(xa3.pg))), max(abs(v(ph)-v(xa3.bot)), abs(v(phb)-v(xa3.bot)))), max(abs(v(phb)-v(xa3.mid)), abs(v(vdd)-v(xa3.mid))))')
 + from=200n to=27u
-.meas tran sw_b   max par('max(max(abs(v(xb.boot)-v(pb1)), abs(v(xb.boot)-v(pb2))), max(abs(v(xb.boot)-v(qb1)), abs(v(xb.boot)-v(qb2))))')
+.meas tran sw_b   max par('max(abs(v(xb.boot)-v(qb1)), abs(v(xb.boot)-v(qb2)))')
 + from=200n to=27u
 .meas tran tg_b   max par('max(max(max(abs(v(ph)-v(pb1)), abs(v(ph)-v(pb2))), max(abs(v(ph)-v(qb1)), abs(v(ph)-v(qb2)))), max(max(abs(v(phb)-v(pb1)), abs(v(phb)-v(pb2))), max(abs(v(phb)-v(qb1)), abs(v(phb)-v(qb2)))))')
 + from=200n to=27u
@@ -145,8 +156,17 @@ cqc2    qc2 0 0.2p
 + from=200n to=27u
 .meas tran bg_c   max par('max(max(max(abs(v(xc.pg)-v(xc.top)), abs(v(off)-v(xc.pg))), max(abs(v(off)-v(xc.bot)), abs(v(offb)-v(xc.bot)))), max(abs(v(offb)-v(xc.mid)), abs(v(vdd)-v(xc.mid))))')
 + from=200n to=27u
+* reset cell at the rails
+.meas tran sw_d   max par('max(abs(v(xd.boot)-v(qd1)), abs(v(xd.boot)-v(qd2)))')
++ from=200n to=27u
+.meas tran tg_d   max par('max(max(max(abs(v(ph)-v(pd1)), abs(v(ph)-v(pd2))), max(abs(v(ph)-v(qd1)), abs(v(ph)-v(qd2)))), max(max(abs(v(phb)-v(pd1)), abs(v(phb)-v(pd2))), max(abs(v(phb)-v(qd1)), abs(v(phb)-v(qd2)))))')
++ from=200n to=27u
+.meas tran bc_d   max par('max(max(max(abs(v(xd.boot)-v(xd.top)), abs(v(xd.boot)-v(vdd))), max(abs(v(xd.boot)-v(xd.bot)), abs(v(xd.boot)-v(vocm)))), abs(v(xd.boot)-v(xd.pg)))')
++ from=200n to=27u
+.meas tran bg_d   max par('max(max(max(abs(v(xd.pg)-v(xd.top)), abs(v(off)-v(xd.pg))), max(abs(v(off)-v(xd.bot)), abs(v(offb)-v(xd.bot)))), max(abs(v(offb)-v(xd.mid)), abs(v(vdd)-v(xd.mid))))')
++ from=200n to=27u
 .meas tran vgt_summing_v param='max(max(sw_a1, tg_a1), max(max(bc_a1, bg_a1), max(max(sw_a3, tg_a3), max(bc_a3, bg_a3))))'
 .meas tran vgt_boosted_v param='max(max(sw_b, tg_b), max(bc_b, bg_b))'
-.meas tran vgt_off_v     param='max(max(sw_c, tg_c), max(bc_c, bg_c))'
+.meas tran vgt_off_v     param='max(max(max(sw_c, tg_c), max(bc_c, bg_c)), max(max(sw_d, tg_d), max(bc_d, bg_d)))'
 .meas tran vgt_peak_v    param='max(max(vgt_summing_v, vgt_boosted_v), vgt_off_v)'
 .end

@@ -93,7 +93,7 @@ cloadn  outn 0 1p
 .meas tran vgt3 max par('max(v(xdut.xs2p.boot)-v(outp), v(xdut.xs2p.boot)-v(xdut.xp))') from=300n to=1600n
 .meas tran vgt4 max par('max(v(xdut.xs2n.boot)-v(outn), v(xdut.xs2n.boot)-v(xdut.xn))') from=300n to=1600n
 .meas tran vgt5 max par('max(max(v(xdut.xs3.boot)-v(xdut.sp), v(xdut.xs3.boot)-v(xdut.sn)), v(xdut.xs3.boot)-v(vocm))') from=300n to=1600n
-.meas tran vgt6 max par('max(max(v(xdut.xrst.boot)-v(outp), v(xdut.xrst.boot)-v(outn)), max(v(xdut.xrst.boot)-v(xdut.a1), v(xdut.xrst.boot)-v(xdut.a2)))') from=300n to=1600n
+.meas tran vgt6 max par('max(v(xdut.xrst.boot)-v(xdut.a1), v(xdut.xrst.boot)-v(xdut.a2))') from=300n to=1600n
 .meas tran vgt_refsw_v param='max(vgt5, vgt6)'
 .meas tran vgt_peak_v param='max(max(max(vgt1, vgt2), max(vgt3, vgt4)), vgt_refsw_v)'
 .end

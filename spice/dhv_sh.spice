@@ -34,11 +34,12 @@ xpkn    xn  vocm park vss dhv_park
 
 * summing nodes to vocm, bottom-plate phase
 xs3     sp  vocm sn vocm phi1e phi1e_b phi1e_boost phi1e_boost_b vocm vdd vss dhv_refsw
+xclamp  sp  sn  vdd vss dhv_clamp
 xcwsp   sp  vss cparasitic c=20f
 xcwsn   sn  vss cparasitic c=20f
 
 * amplifier reset, outputs and Miller nodes
-xrst    outp outn a1 a2 rst_o rst_o_b rst_boost rst_boost_b vocm vdd vss dhv_refsw
+xrst    outp outn a1 a2 rst_o rst_o_b rst_boost rst_boost_b vocm vdd vss dhv_rstsw
 
 * hold amplifier, inp capacitor on in-, inn capacitor on in+
 xcore   sn sp outp outn a1 a2 vr1 vocm ib t0 t1 t2 t3 t4 t5 vdd vss dhv_core
