@@ -346,6 +346,44 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    tree before the merge of this change (extracted amplifier, every other cell a schematic). The phase rows are
    met (gaps 0.44 to 1.35 ns), rail_stress reads 1.20 to 1.43 V and rail_memory 0.002 to 0.047 mV.
 
+2.8 Both inputs at one rail
+   Waveforms of rail_same at ff_cold showed the mechanism of 2.7. Once both inputs were sampled at 1.32 V, the
+   outputs fell to ground within 50 ns of hold and dragged the floating summing nodes to -0.37 V, where the
+   junctions of xs3 caught them. Two devices then went past 1.45 V. The phi1e pass PMOS, its gate at vdd
+   through the whole hold, read 1.71 V. The reset switch's boosted gate rose 1.75 ns into track, while both
+   outputs were still at ground, because the cell only shorts outp to outn and nothing pulls their common mode
+   up quickly, and it read 1.72 V.
+
+   Attempt 2, withdrawn: xs3 with NMOS pass devices only, and the output short without its boosted device.
+   rail_same read 1.39 V at ff_cold, but rail rose to 1.52 V at ss_cold. There the NMOS pass device, with 0.48 V
+   of gate drive at vocm, could not hold sn while park moved the bottom plate, and phi1 then lifted sn to 1.52 V
+   under the boosted gate, which was still at ground. The pass PMOS is needed at the slow corners.
+
+   Attempt 3, kept. The reset is a cell of its own, dhv_rstsw. Its output short is a plain CMOS pass gate, and
+   only the first-stage short, whose nodes stay near vr1, keeps the boosted NMOS. With a1 and a2 shorted the
+   outputs carry no differential drive in track, so the pass gate's resistance at mid-rail only sets how fast the
+   outputs meet, and hold_memory stays at 0.014 mV or less. A new cell, dhv_clamp, holds each summing node above
+   about -70 mV. An NMOS from vdd with its gate at vb, one threshold above ground, conducts only when its node
+   nears ground. It passes about 10 uA with its node at ground and under 0.5 pA with it at vocm, at the five
+   corners (operating point of the cell alone), so a held sample moves by under 0.1 uV. In the same case the
+   summing nodes now stop at -0.066 V and the pass PMOS reads 1.386 V at ff_cold. xs3 is unchanged.
+
+   The figures come from `signoff sim` of rail, rail_same, settle, refsw, phase, hold_cm_step and cm_hold at the
+   five corners (nominal, extracted amplifier, every other cell a schematic) on commit 6684315, against the
+   clean-clone CI run of commit 6847b25.
+
+   ==========  ===================  ===================  ====================  ====================
+   corner      rail_same before     rail_same after      rail_stress after     hold_memory after
+   ==========  ===================  ===================  ====================  ====================
+   tt          1.641 V              1.312 V              1.275 V               0.0074 mV
+   ss_cold     1.570 V              1.246 V              1.216 V               0.0138 mV
+   ss_hot      1.554 V              1.302 V              1.186 V               0.0062 mV
+   ff_cold     1.718 V              1.386 V              1.385 V               0.0082 mV
+   ff_hot      1.711 V              1.406 V              1.406 V               0.0035 mV
+   ==========  ===================  ===================  ====================  ====================
+
+   Every other row of those benches moved by less than 0.5 mV or 0.03 V, and the phase rows by under 1 ps.
+
 3 Calibration logic
 ===================
 
