@@ -198,9 +198,9 @@ them are listed in the following table.
 fault                    block        slip                                               caught by
 =======================  ===========  =================================================  =====================
 trim_msb_polarity        dhv_trim     MSB steered by trim[5] instead of its inverse      trim_monotonic
-amp_bias_quarter         dhv_bias     amplifier branch copied from the trim branch,      sfdr (model)
+amp_bias_quarter         dhv_bias     amplifier branch copied from the trim branch,      hold_settling (settle)
                                       2.5 uA instead of 10 uA
-refsw_boost_cap_small    dhv_refsw    boost capacitor 24 fF instead of 0.2 pF            model_match (model)
+refsw_boost_cap_small    dhv_refsw    boost capacitor 24 fF instead of 0.2 pF            hold_memory (settle)
 request_cleared_by_sync  dhv_cal      start request pipe cleared by reset_sync           logic_bench
 amp_layout_slip          dhv_amp      XM4 cascode sources routed onto the c1 track       lvs (dhv_amp.toml)
 =======================  ===========  =================================================  =====================

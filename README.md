@@ -2,22 +2,25 @@
 
 Dhavek is a fully differential sample-and-hold macro for a 12-bit SAR converter on IHP SG13G2 at 1.2 V. It
 samples at 5 MS/s with bottom-plate timing on 1 pF cap_cmim per side, flips the capacitors around a two-stage
-Miller amplifier in hold, and drives the converter's 1 pF per side. The summing-node and reset switches have
-boosted gates referenced to vocm, so they stay on at mid-rail at 1.08 V. At power-up the macro measures its own
+Miller amplifier in hold, and drives the converter's 1 pF per side. The summing-node switches and the reset of
+the amplifier's first-stage nodes have boosted gates referenced to vocm, so they stay on at mid-rail at 1.08 V.
+At power-up the macro measures its own
 amplifier offset with a StrongARM comparator and sets a signed 6-bit trim code in a current DAC on the
 first-stage nodes.
 
 The output common mode is held by a fast loop through the second-stage sinks and a slow loop that sets the fast
 loop's DC point, so it stays within a few millivolts of vocm over mismatch at every corner. At the start of track
 the bottom plates are parked at vocm before the input switches close, and every boosted gate is lifted only after
-its node has reached its reference level, so inputs anywhere between the rails keep every device under 1.45 V.
+its node has reached its reference level. The outputs are shorted in track by a plain pass gate, and a clamp
+holds each summing node above about -70 mV, so that even both inputs sampled at one rail keep every switch
+under 1.45 V.
 
 ## 1 Block diagram
 
 ```
             200R        phi1              Cs 1 pF
   inp  ---/\/\/---[ bootsw ]--- xp ---------||--------- sp ---[ refsw phi1e ]--- vocm
-                                +--[ tgate park ]-- vocm  |
+                                +--[ park ]-- vocm       +---[ clamp ]
                                 |                        |
                     [ bootsw phi2 ]                       |    +-------------------------+
                                 |                        +--->| in-               outp |---+--- outp  1 pF
@@ -25,7 +28,7 @@ its node has reached its reference level, so inputs anywhere between the rails k
                                                          +--->| in+               outn |---+--- outn  1 pF
   inn  (mirror image: xn, sn on in+, phi2 to outn) ------+    | dhv_amp  dhv_trim  bias |   |
                                                               +----------+--------------+   |
-                                                    rst_o: outp-outn, a1-a2 |  trim[5:0]    |
+                                   rstsw on rst_o: outp-outn, a1-a2 boosted |  trim[5:0]    |
   clk ------> dhv_phase --> park phi1e phi1 phi2 rst_o                      |               v
   reset, cal_start --> dhv_cal (SystemVerilog) --> trim[5:0], cal_done <----+--- dhv_comp <-+
   ib   ------> dhv_bias --> amplifier and trim DAC currents
