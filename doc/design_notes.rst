@@ -354,35 +354,37 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    outputs were still at ground, because the cell only shorts outp to outn and nothing pulls their common mode
    up quickly, and it read 1.72 V.
 
+   The reset is now a cell of its own, dhv_rstsw. Its output short is a plain CMOS pass gate, and only the
+   first-stage short, whose nodes stay near vr1, keeps the boosted NMOS. With a1 and a2 shorted the outputs carry
+   no differential drive in track, so the pass gate's resistance at mid-rail only sets how fast the outputs meet.
+   The reset devices then read at most 1.35 V in rail_same, and hold_memory stays at 0.014 mV or less. The phi1e
+   pass PMOS is not repaired, and rail_same_stress stays on the pending list after three attempts.
+
    Attempt 2, withdrawn: xs3 with NMOS pass devices only, and the output short without its boosted device.
    rail_same read 1.39 V at ff_cold, but rail rose to 1.52 V at ss_cold. There the NMOS pass device, with 0.48 V
    of gate drive at vocm, could not hold sn while park moved the bottom plate, and phi1 then lifted sn to 1.52 V
    under the boosted gate, which was still at ground. The pass PMOS is needed at the slow corners.
 
-   Attempt 3, kept. The reset is a cell of its own, dhv_rstsw. Its output short is a plain CMOS pass gate, and
-   only the first-stage short, whose nodes stay near vr1, keeps the boosted NMOS. With a1 and a2 shorted the
-   outputs carry no differential drive in track, so the pass gate's resistance at mid-rail only sets how fast the
-   outputs meet, and hold_memory stays at 0.014 mV or less. A new cell, dhv_clamp, holds each summing node above
-   about -70 mV. An NMOS from vdd with its gate at vb, one threshold above ground, conducts only when its node
-   nears ground. It passes about 10 uA with its node at ground and under 0.5 pA with it at vocm, at the five
-   corners (operating point of the cell alone), so a held sample moves by under 0.1 uV. In the same case the
-   summing nodes now stop at -0.066 V and the pass PMOS reads 1.386 V at ff_cold. xs3 is unchanged.
+   Attempt 3, withdrawn after its review (design review, section 10): dhv_rstsw as above, and a clamp on each
+   summing node, an NMOS from vdd with its gate one threshold above ground. rail_same then read 1.25 to 1.41 V
+   at the five corners. But the clamp must not conduct when a full-scale step pulls a summing node to 0.17 V for
+   a nanosecond at the start of hold, and it must supply about 0.4 pC within a nanosecond when the reset shorts
+   saturated outputs while phi2 is still closed. The first gave 0.62 mV of held error at 0.6 V differential at
+   ff_hot (a3 about -1.25e-3 /V2), and the second still took the pass PMOS to 1.54 V at ff_hot with inp at vdd
+   and inn at 0.45 V. No diode-like clamp spans both, so it was removed. That second case is now part of the
+   rail_same bench.
+
+   The cause common to these cases is an input common mode far from vocm, which flip-around sampling passes to
+   the summing nodes in hold (2 vocm - vin). Two ways remain open: a pass PMOS whose off gate sits below vdd (it
+   needs to be off only up to the summing node's normal range), or a phase order in which phi1e ties the summing
+   nodes to vocm before rst_o shorts the outputs. The same overload leaves the output common-mode loop wound up
+   (cmg2 driven low while the outputs sit at ground), so the next sample holds with its output common mode 130 to
+   300 mV off and 1 to 3.7 mV of memory. rail_same now measures that memory (rail_same_memory), and it is on the
+   pending list.
 
    The figures come from `signoff sim` of rail, rail_same, settle, refsw, phase, hold_cm_step and cm_hold at the
-   five corners (nominal, extracted amplifier, every other cell a schematic) on commit 6684315, against the
-   clean-clone CI run of commit 6847b25.
-
-   ==========  ===================  ===================  ====================  ====================
-   corner      rail_same before     rail_same after      rail_stress after     hold_memory after
-   ==========  ===================  ===================  ====================  ====================
-   tt          1.641 V              1.312 V              1.275 V               0.0074 mV
-   ss_cold     1.570 V              1.246 V              1.216 V               0.0138 mV
-   ss_hot      1.554 V              1.302 V              1.186 V               0.0062 mV
-   ff_cold     1.718 V              1.386 V              1.385 V               0.0082 mV
-   ff_hot      1.711 V              1.406 V              1.406 V               0.0035 mV
-   ==========  ===================  ===================  ====================  ====================
-
-   Every other row of those benches moved by less than 0.5 mV or 0.03 V, and the phase rows by under 1 ps.
+   five corners (nominal, extracted amplifier, every other cell a schematic) on the working tree, against the
+   clean-clone CI run of commit 6847b25, and from the review's runs.
 
 3 Calibration logic
 ===================
@@ -582,6 +584,26 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    estimated at 185 to 195 CPU minutes, close to the aim of 200. It has not been timed alone, so the aim is on the
    pending list. If it is over, a shorter cm_hold deck is the first place to look, and its agreement with the
    settle deck must then be checked again.
+
+4.10 CI time, run near alone
+   The clean-clone CI run of commit 6847b25 took 2233 s and 228.2 CPU minutes (1.2 more in the kernel), while
+   for part of it up to three other one-thread simulations shared the eight cores. So the aim of 200 minutes was
+   missed. The wall time of each run folder shows where the time went: cal 69 minutes (15 runs), cm_hold 42
+   (100 runs of 25 s), the model bench 13 in the sign-off rows and 26 more in two faults, function 20, settle 13,
+   offset 13 and startup 10.
+
+   cal, function, offset and the model rows are the specification's, and trtol 14 did not change the cal deck's
+   time at tt (283 s against 291 s, the same figures), as in 4.7. Two cuts were made instead.
+
+   - cm_hold runs five cycles and reads the fourth and fifth holds, one of each sign, in place of the last four
+     of seven. At the five corners (nominal) and in three mismatch samples at ff_hot the worst of the two is
+     within 0.2 mV of the worst of the four (2.70 against 2.88 mV at ss_cold, the largest gap). The third hold
+     would be 1.7 mV short at ss_cold, because the slow path is still moving.
+   - The faults amp_bias_quarter and refsw_boost_cap_small named sfdr and model_match, which run the model bench
+     at five corners (13 CPU minutes each). They now name the settle rows that catch them directly: the quarter
+     bias misses hold_settling at three corners (6.88 mV at ss_hot) and the small boost capacitor misses
+     hold_memory at ss_cold (16.9 mV), in `signoff sim` of settle on patched copies of commit 6684315. Each costs
+     five settle runs, about 4.5 CPU minutes.
 
 5 Layout
 ========

@@ -34,7 +34,6 @@ xpkn    xn  vocm park vss dhv_park
 
 * summing nodes to vocm, bottom-plate phase
 xs3     sp  vocm sn vocm phi1e phi1e_b phi1e_boost phi1e_boost_b vocm vdd vss dhv_refsw
-xclamp  sp  sn  vdd vss dhv_clamp
 xcwsp   sp  vss cparasitic c=20f
 xcwsn   sn  vss cparasitic c=20f
 
