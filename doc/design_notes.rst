@@ -357,7 +357,7 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The reset is now a cell of its own, dhv_rstsw. Its output short is a plain CMOS pass gate, and only the
    first-stage short, whose nodes stay near vr1, keeps the boosted NMOS. With a1 and a2 shorted the outputs carry
    no differential drive in track, so the pass gate's resistance at mid-rail only sets how fast the outputs meet.
-   The reset devices then read at most 1.35 V in rail_same, and hold_memory stays at 0.014 mV or less. The phi1e
+   The reset cell's devices then read at most 1.38 V in rail_same, and hold_memory stays at 0.014 mV or less. The phi1e
    pass PMOS is not repaired, and rail_same_stress stays on the pending list after three attempts.
 
    Attempt 2, withdrawn: xs3 with NMOS pass devices only, and the output short without its boosted device.

@@ -346,3 +346,70 @@ The reviewer found no fault in the track settling (33 uV at ff_hot against 0.4 m
 closes). It also saw that with reset held through start-up the summing-node boost is never charged, so the first
 calibration after power-up runs with that switch unboosted. The cal rows, which start the same way, are met, so
 no change was made.
+
+10 Review of the one-rail repair
+================================
+
+The third attempt at rail_same_stress (design notes 2.8: the reset switch split into dhv_rstsw, and a clamp on
+each summing node) was given, with the requirements and the plan, to a reviewer who had no part in it. The cases
+were simulated with scratch decks at the five corners (nominal, extracted amplifier, schematic switches), and the
+stress of every device of the flattened netlist was computed from the saved node voltages.
+
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| id  | failing case                              | severity | fix                                           | covered by                                |
++=====+===========================================+==========+===============================================+===========================================+
+| V16 | The phase generator's delay stages        | serious  | Delay stages rebuilt so that no node leaves   | phase_stress at every corner              |
+|     | overshoot the rails every cycle. Their    |          | the rails (design notes 2.9)                  |                                           |
+|     | long-channel drivers, switched by fast    |          |                                               |                                           |
+|     | edges, kick their outputs to -0.48 and    |          |                                               |                                           |
+|     | +1.77 V at ff_cold, and 23 of its devices |          |                                               |                                           |
+|     | see 1.45 to 1.81 V (1.65 V at tt). Found  |          |                                               |                                           |
+|     | while saving every node of rail_same, and |          |                                               |                                           |
+|     | again by the reviewer                     |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V17 | inp at vdd with inn at 0.40 to 0.55 V:    | serious  | None kept. The clamp cannot supply 0.4 pC in  | rail_same_stress, which now includes the  |
+|     | the saturated amplifier leaves sp at 0.15 |          | a nanosecond. Open ways: phi1e closing before | case (pending)                            |
+|     | V in hold, rst_o shorts the outputs while |          | rst_o, or a pass PMOS whose off gate sits     |                                           |
+|     | phi2 is still closed, and sp falls to     |          | below vdd (design notes 2.8)                  |                                           |
+|     | -0.23 V. The phi1e pass PMOS sees 1.544 V |          |                                               |                                           |
+|     | at ff_hot with the clamp, 1.854 V at      |          |                                               |                                           |
+|     | ff_cold without it                        |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V18 | After a sample with the input common mode | serious  | None yet. Anti-windup on the output common-   | rail_same_memory (pending)                |
+|     | near vdd the output common-mode loop is   |          | mode loop, or a common-mode restore in track  |                                           |
+|     | wound up, and the next +0.4 V sample      |          |                                               |                                           |
+|     | holds 1 to 3.7 mV off with its output     |          |                                               |                                           |
+|     | common mode 130 to 300 mV high. It was    |          |                                               |                                           |
+|     | already in the circuit before this change |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V19 | The clamp conducts at the start of hold   | minor    | The clamp is removed                          | settle at ff_hot with and without it, a   |
+|     | at ff_hot, where a full-scale step pulls  |          |                                               | scratch run of the review                 |
+|     | a summing node to 0.17 V for a            |          |                                               |                                           |
+|     | nanosecond: the held value shrinks by     |          |                                               |                                           |
+|     | 0.62 mV at 0.6 V differential (a3 about   |          |                                               |                                           |
+|     | -1.25e-3 /V2), which the model's DC sweep |          |                                               |                                           |
+|     | cannot see                                |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V20 | rail_memory was not judged in a single-   | minor    | as_printed on the rail bench; rail_same now   | rail_memory, rail_same_memory             |
+|     | corner signoff sim (the figure looked too |          | prints memory_mv                              |                                           |
+|     | small for mV), and rail_same declared a   |          |                                               |                                           |
+|     | memory figure that its deck did not print |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V21 | rail_same_stress stayed on the pending    | minor    | Removed, then listed again once the clamp was | signoff/pending                           |
+|     | list while met                            |          | withdrawn                                     |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V22 | With the clamp, the seven-cycle cm_hold   | minor    | The clamp is removed, and the reviewer's runs | output_cm_mismatch                        |
+|     | deck stopped with 'timestep too small' at |          | of the circuit without it finish. Holds 4 and |                                           |
+|     | 1.005 us in ss_hot sample 2, just past    |          | 5 against 4 to 7 differ by 0.14 mV in sample  |                                           |
+|     | the end of the five-cycle deck, so the    |          | 1                                             |                                           |
+|     | shorter deck stepped around it            |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+
+The reviewer found no fault in calibration at ss_cold and ff_cold (offset 0.162 and 0.233 mV, the code held,
+reference switches at most 1.158 V), with both inputs at 0 V followed by +0.4 V (memory at most 0.02 mV), with inp
+at 0 V and inn at 0.7 to 0.9 V, or in the unboosted output reset at ss_cold (0.31 and -1.67 mV of differential
+output left at the end of track). It also saw the boosted NMOS gates reach 1.57 to 1.78 V against the bulk. That is
+not counted as a fault: the gate is boosted only while its channel is formed at vocm, so the oxide sees the gate
+against the channel, and the device is off with its gate at ground. Not run by the review: cal at tt, ss_hot and
+ff_hot, calibration with inputs at the rails, start-up from a supply ramp, mismatch runs of the stress and memory
+cases.
