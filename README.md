@@ -11,16 +11,17 @@ first-stage nodes.
 The output common mode is held by a fast loop through the second-stage sinks and a slow loop that sets the fast
 loop's DC point, so it stays within a few millivolts of vocm over mismatch at every corner. At the start of track
 the bottom plates are parked at vocm before the input switches close, and every boosted gate is lifted only after
-its node has reached its reference level. The outputs are shorted in track by a plain pass gate, and a clamp
-holds each summing node above about -70 mV, so that even both inputs sampled at one rail keep every switch
-under 1.45 V.
+its node has reached its reference level. The outputs are shorted in track by a plain pass gate. Inputs at
+opposite rails keep every switch under 1.45 V. An input common mode well above vocm (both inputs near vdd, or one
+at vdd and the other near 0.45 V) still takes the summing-node pass PMOS past that limit, which is on the pending
+list.
 
 ## 1 Block diagram
 
 ```
             200R        phi1              Cs 1 pF
   inp  ---/\/\/---[ bootsw ]--- xp ---------||--------- sp ---[ refsw phi1e ]--- vocm
-                                +--[ park ]-- vocm       +---[ clamp ]
+                                +--[ park ]-- vocm       |
                                 |                        |
                     [ bootsw phi2 ]                       |    +-------------------------+
                                 |                        +--->| in-               outp |---+--- outp  1 pF
