@@ -386,6 +386,57 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    five corners (nominal, extracted amplifier, every other cell a schematic) on the working tree, against the
    clean-clone CI run of commit 6847b25, and from the review's runs.
 
+2.9 Phase generator nodes past the rails
+   Saving every node of rail_same (2.8) showed that the phase generator overshoots the rails every cycle, whatever
+   the input. Its delay stages were inverters and NANDs of long-channel devices (0.7 to 3 um) driven by fast
+   minimum-length edges. The long driver's channel charge and gate-to-drain capacitance kicked its output past the
+   rails before the slow stage could answer: park_mid reached -0.48 and +1.77 V at ff_cold, and devices of the
+   park, reset-boost and summing-boost chains saw 1.55 to 1.81 V at ff_cold and up to 1.65 V at tt. No row looked
+   at them, since the stress rows cover the switches only.
+
+   A rebuild was made on the branch rs (commit b68c7ca) and is not merged. Each delay stage there switches with
+   minimum-length devices at its output and reaches the rail through an always-on long device (its gate tied to
+   the opposite rail), and a MOS capacitor loads the delay node. A fast input edge then couples only through a
+   minimum gate. The branch's phase bench gains stress_v, the widest span of any node inside the cell over the
+   run, at least vdd to ground, which bounds every device's gate-to-terminal voltage (phase_stress, at most
+   1.45 V). Every delay is at least as long as before.
+
+   Four steps of the rebuild failed first. With the long device between the switch and the slow node, its
+   channel charge was drawn from the node when its source jumped, 70 to 100 mV past the rail, so the long device
+   now sits at the rail. Slow nodes that drove gates with two or more inputs were kicked by those gates' channel
+   charge (rst_late +0.15 V), so every slow node now drives a minimum inverter first. Series-stack nodes left
+   floating at a rail were pushed 0.15 to 0.23 V past it, so the input that turns off last sits next to the
+   output, the clock gate has a keeper, and MOS capacitors hold the stacks where no order works. The new stage's
+   delay spreads more over the corners than the long inverters did, and the phi1-to-phi2 gap reached 1.54 ns at
+   ss_hot, so each slow node carries only the capacitor that turns on late in its timed edge, and the reset to
+   phi2 chain is timed by a PMOS edge.
+
+   The figures come from `signoff sim` of phase at the five corners on the cell before the change and on that
+   branch.
+
+   ==========  =============  ============  ============  ============  ================  ================
+   corner      stress_v       stress_v      gap_min       gap_max       park to phi1      boost wait
+               before         after         after         after         after (before)    after (before)
+   ==========  =============  ============  ============  ============  ================  ================
+   tt          2.048 V        1.302 V       0.785 ns      0.926 ns      1.173 (1.140) ns  2.911 (2.803) ns
+   ss_cold     1.764 V        1.220 V       1.183 ns      1.297 ns      1.443 (1.335) ns  3.183 (2.542) ns
+   ss_hot      1.831 V        1.182 V       1.369 ns      1.440 ns      2.063 (1.859) ns  5.204 (4.618) ns
+   ff_cold     2.251 V        1.418 V       0.500 ns      0.652 ns      0.777 (0.717) ns  1.968 (1.929) ns
+   ff_hot      2.321 V        1.404 V       0.665 ns      0.854 ns      1.462 (1.021) ns  3.925 (3.483) ns
+   ==========  =============  ============  ============  ============  ================  ================
+
+   The rows of settle, rail and rail_same at the five corners moved by at most 2 uV in settling, 0.29 mV in output
+   common mode, 0.013 mV in memory and 0.011 V in switch stress against the same runs before the change.
+   `signoff sim` of phase at the twelve corners of the crossings configuration met every gap row there, with
+   stress_v at most 1.432 V. phase_stress is not yet a row of that configuration, and make crossings was not
+   rerun on this circuit.
+
+   The clean-clone CI run of commit b68c7ca did not pass, so the rebuild was not merged. Two of the 115 mismatch
+   runs of the whole macro stopped with "timestep too small, trouble with node ib" at the start of a track phase:
+   cal at ss_cold sample 1 (22.2 us) and cm_hold at ff_cold sample 4 (605 ns). The same runs finished on the
+   circuit before the rebuild (CI run of commit 7ddf30a). The cause has not been found. The overshoot stays a
+   listed fault (phase_overstress in the pending list), and the phase_stress row comes with the repair.
+
 3 Calibration logic
 ===================
 
@@ -604,6 +655,12 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
      bias misses hold_settling at three corners (6.88 mV at ss_hot) and the small boost capacitor misses
      hold_memory at ss_cold (16.9 mV), in `signoff sim` of settle on patched copies of commit 6684315. Each costs
      five settle runs, about 4.5 CPU minutes.
+
+   The clean-clone CI run of commit 7ddf30a, with both cuts, ended with rc 0 (dhavek SIGNOFF OPEN, dhv_amp SIGNOFF
+   PASS) in 2084 s and 218.4 CPU minutes. The faults took 164 s against 468 s, but another simulation used two of
+   the eight cores for most of the run, and the wall time of each cal run rose from 277 to 339 s, so the run does
+   not show what the cuts save. The aim stays on the pending list. Next in line are the model bench's transient
+   (about 150 s at each corner) and the stretched hold of hold_cm_step, both without dropping a row or a corner.
 
 5 Layout
 ========

@@ -358,9 +358,9 @@ stress of every device of the flattened netlist was computed from the saved node
 +-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
 | id  | failing case                              | severity | fix                                           | covered by                                |
 +=====+===========================================+==========+===============================================+===========================================+
-| V16 | The phase generator's delay stages        | serious  | Delay stages rebuilt so that no node leaves   | phase_stress at every corner              |
-|     | overshoot the rails every cycle. Their    |          | the rails (design notes 2.9)                  |                                           |
-|     | long-channel drivers, switched by fast    |          |                                               |                                           |
+| V16 | The phase generator's delay stages        | serious  | A rebuild on a branch meets 1.18 to 1.42 V    | pending (phase_overstress); the row       |
+|     | overshoot the rails every cycle. Their    |          | but lost two CI runs to timestep too small,   | phase_stress comes with the repair        |
+|     | long-channel drivers, switched by fast    |          | so it is not merged (design notes 2.9)        |                                           |
 |     | edges, kick their outputs to -0.48 and    |          |                                               |                                           |
 |     | +1.77 V at ff_cold, and 23 of its devices |          |                                               |                                           |
 |     | see 1.45 to 1.81 V (1.65 V at tt). Found  |          |                                               |                                           |

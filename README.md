@@ -47,27 +47,27 @@ every row of the specification and of the project, with its typical and worst va
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
 the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row has them, its
 fixed-seed mismatch samples. Every figure is from the `signoff run signoff/dhavek.toml` of `.ci/run` on a clean
-clone of commit f74324a (extracted amplifier, verdict SIGNOFF OPEN, 3614 s on 8 cores and 260.7 CPU minutes while
-make yield and make crossings ran on the same machine).
+clone of commit 7ddf30a (extracted amplifier, verdict SIGNOFF OPEN, 2084 s on 8 cores and 218.4 CPU minutes,
+while another simulation used two of the cores).
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0024 mV | 0.0217 mV (ff_hot) | settle |
+| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0023 mV | 0.0211 mV (ff_hot) | settle |
 | offset_trimmed (offset.trimmed_mv) | at most 1.5 mV | | 0.656 mV (ff_hot sample 1) | offset, 20 samples |
 | offset_untrimmed, stretch (offset.untrimmed_mv) | at most 20 mV | | 3.48 mV (ff_hot sample 12) | offset, 20 samples |
-| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.776 mV (ff_cold sample 1) | cal, 2 samples |
+| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.851 mV (ff_cold sample 1) | cal, 2 samples |
 | cal_code_holds (cal.code_moves) | at most 0 | | 0 (every sample) | cal, 2 samples |
 | dc_gain (ol.gain_db) | at least 60 dB | 67.5 dB | 63.2 dB (ff_hot) | ol |
 | pm_differential (loop_dm.pm_deg) | at least 50 deg | 66.4 deg | 61.3 deg (ff_cold) | loop_dm |
 | pm_cm_first_stage (loop_cm1.pm_deg), worse of calibration and hold | at least 50 deg | 53.5 deg | 52.8 deg (ff_cold) | loop_cm1 |
 | pm_cm_output (loop_cm2.pm_deg), worse of calibration and hold | at least 50 deg | 55.3 deg | 54.5 deg (ff_cold) | loop_cm2 |
 | startup (startup.err_mv), reset held, clk low | at most 20 mV | 2.82 mV | 12.1 mV (ss_cold) | startup, whole macro |
-| output_cm (settle.vocm_err_mv) | at most 20 mV | 2.15 mV | 3.48 mV (ss_cold) | settle |
+| output_cm (settle.vocm_err_mv) | at most 20 mV | 2.09 mV | 3.21 mV (ss_cold) | settle |
 | supply_current (function.idd_ua) | at most 1200 uA, tt | 433 uA | | function |
-| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 101.4 dB | | function |
+| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 104.3 dB | | function |
 | noise, stretch (noise.held_uv, an estimate) | at most 200 uV rms | 117 uV | 144 uV (ff_hot) | noise |
 | sfdr (model.sfdr_db), model with this corner's parameters | at least 66 dB | 113.4 dB | 103.7 dB (ss_hot) | model |
-| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0135 mV | 0.0218 mV (ss_hot) | model |
+| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0134 mV | 0.0216 mV (ss_hot) | model |
 | logic_bench (logic.failures), 11,337 checks on the model, Icarus | at most 0 | 0 | | logic |
 | logic_reset (logic.unknown_outputs), RTL in Icarus | at most 0 | 0 | | logic |
 | flow_slack (flow.worst_slack_ns), routed, slow and fast Liberty | at least 0 ns | 0.126 ns (fast, hold) | | flow |
@@ -80,21 +80,23 @@ right-half-plane pole, and the margin is 2 asin(dmin/2), where dmin is the close
 -1. The row takes the worse of the two.
 
 The project adds its own rows for what the design reviews found. The main ones are listed below, from the same CI
-run of commit f74324a. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
-others simulate the macro with the extracted amplifier. rail_same_stress is not met and is on the pending list.
+run of commit 7ddf30a. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
+others simulate the macro with the extracted amplifier. rail_same_stress and rail_same_memory are not met and are
+on the pending list.
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| output_cm_mismatch (cm_hold.vocm_err_mv) | at most 20 mV | | 6.71 mV (ss_cold sample 10) | cm_hold, 20 samples at each corner |
+| output_cm_mismatch (cm_hold.vocm_err_mv) | at most 20 mV | | 5.12 mV (ss_cold sample 9) | cm_hold, 20 samples at each corner |
 | output_loop_gain (loop_cm2.cal_dc_db), at 10 Hz | at least 40 dB | 57.4 dB | 53.0 dB (ss_hot) | loop_cm2 |
-| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0074 mV | 0.0094 mV (ss_cold) | settle |
-| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0120, 0.0099 mV | settle, 10 samples at ss_cold |
-| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 104.8 dB (ss_cold) | function at ss_cold |
-| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 4.57 mV | 4.57 mV (tt) | hold_cm_step |
+| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0074 mV | 0.0140 mV (ss_cold) | settle |
+| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0165, 0.0065 mV | settle, 10 samples at ss_cold |
+| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 108.1 dB (ss_cold) | function at ss_cold |
+| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 4.53 mV | 4.53 mV (tt) | hold_cm_step |
 | hold_cm_overshoot (hold_cm_step.overshoot_pct), final value 2.7 us after the step | at most 20 % | 16.8 % | 18.6 % (ss_cold) | hold_cm_step |
 | rail_stress (rail.vgt_peak_v), each input at 0 V and at vdd | at most 1.45 V | 1.28 V | 1.43 V (ff_hot) | rail |
-| rail_memory (rail.memory_mv), +0.4 V right after a rail sample | at most 0.8 mV | 0.0107 mV | 0.0467 mV (ss_hot) | rail |
-| rail_same_stress (rail_same.vgt_peak_v), both inputs at one rail | at most 1.45 V | 1.64 V | 1.72 V (ff_cold), unmet | rail_same |
+| rail_memory (rail.memory_mv), +0.4 V right after a rail sample | at most 0.8 mV | 0.0107 mV | 0.0472 mV (ss_hot) | rail |
+| rail_same_stress (rail_same.vgt_peak_v), both inputs at one rail, then inp at vdd with inn at 0.45 V | at most 1.45 V | 1.65 V | 1.85 V (ff_cold), unmet | rail_same |
+| rail_same_memory (rail_same.memory_mv), +0.4 V right after those samples | at most 0.8 mV | 1.42 mV | 2.65 mV (ff_cold), unmet | rail_same |
 | trim_supply_drift (offset_drift.supply_held_mv) | at most 1.5 mV | 0.947 mV | 0.947 mV (tt) | offset_drift |
 | cal_temperature_drift (offset_drift.held_mv) | at most 1.5 mV | 0.324 mV | 0.386 mV (ss_hot) | offset_drift |
 | startup_clock_high (startup.err_mv), clk following the supply | at most 20 mV | 2.82 mV | 12.1 mV (ss_cold) | startup, whole macro |
@@ -109,7 +111,7 @@ others simulate the macro with the extracted amplifier. rail_same_stress is not 
 
 The drawn amplifier has its own configuration, `signoff/dhv_amp.toml` (kind analog: zero DRC errors, LVS match,
 capacitance extraction, one DC row on the amplifier alone and the planted layout fault). It is 64.4 x 204.4 um
-(13,132 um2 in the CI run of commit f74324a) with 809 fF of wiring capacitance in its extraction. The project's own
+(13,132 um2 in the CI run of commit 7ddf30a) with 809 fF of wiring capacitance in its extraction. The project's own
 measurements of LU.b and of the wide-metal spacing rules (`make rules`) find no violation on it.
 
 ![hold amplifier layout](doc/plots/dhv_amp_layout.png)
