@@ -175,8 +175,8 @@ rail_same_memory    2.65 mV at ff_cold against 0.8 mV for a +0.4 V sample right 
                     output common-mode loop winds up while the outputs sit at ground
 phase_overstress    23 devices of the phase generator see up to 1.81 V, because its long-channel delay stages
                     overshoot the rails; a rebuild is on a branch and not merged
-CI CPU time         not shown under 200 minutes: 218.4 CPU minutes in the clean-clone run of commit 7ddf30a,
-                    which shared the machine with another simulation
+CI CPU time         211.0 CPU minutes (1841 s) against the aim of 200, in the clean-clone run of commit
+                    f20caa4 with nothing else on the machine
 ==================  ========================================================================================
 
 10 Layout

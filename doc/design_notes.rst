@@ -659,8 +659,10 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The clean-clone CI run of commit 7ddf30a, with both cuts, ended with rc 0 (dhavek SIGNOFF OPEN, dhv_amp SIGNOFF
    PASS) in 2084 s and 218.4 CPU minutes. The faults took 164 s against 468 s, but another simulation used two of
    the eight cores for most of the run, and the wall time of each cal run rose from 277 to 339 s, so the run does
-   not show what the cuts save. The aim stays on the pending list. Next in line are the model bench's transient
-   (about 150 s at each corner) and the stretched hold of hold_cm_step, both without dropping a row or a corner.
+   not show what the cuts save. The clean-clone CI run of commit f20caa4 (the same circuits and benches), with
+   nothing else on the machine, ended the same way in 1841 s and 211.0 CPU minutes, so the aim is still missed by
+   11 minutes and stays on the pending list. Next in line are the model bench's transient (about 150 s at each
+   corner) and the stretched hold of hold_cm_step, both without dropping a row or a corner.
 
 5 Layout
 ========
