@@ -383,8 +383,9 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    pending list.
 
    The figures come from `signoff sim` of rail, rail_same, settle, refsw, phase, hold_cm_step and cm_hold at the
-   five corners (nominal, extracted amplifier, every other cell a schematic) on the working tree, against the
-   clean-clone CI run of commit 6847b25, and from the review's runs.
+   five corners (nominal, extracted amplifier, every other cell a schematic) on commits 6684315 (with the clamp)
+   and 8442851 (without it), against the clean-clone CI run of commit 6847b25, and from the review's scratch runs
+   of commit 6684315. The rows as they stand are from the CI run of commit f20caa4.
 
 2.9 Phase generator nodes past the rails
    Saving every node of rail_same (2.8) showed that the phase generator overshoots the rails every cycle, whatever
