@@ -61,8 +61,8 @@ cloadn  outn 0 1p
 .func refsw(pa, pb, qa, qb, en, enb, boot)
 + {max(max(gt(boot, pa, pb), gt(boot, qa, qb)),
 +      max(max(gt(en, pa, pb), gt(enb, pa, pb)), max(gt(en, qa, qb), gt(enb, qa, qb))))}
-.func rstsw(pa, pb, qa, qb, en, enb, boot)
-+ {max(gt(boot, qa, qb),
+.func rstsw(pa, pb, qa, qb, en, enb, cen, cenb, boot, vc)
++ {max(max(gt(boot, qa, qb), max(max(gt(cen, pa, vc), gt(cenb, pa, vc)), max(gt(cen, pb, vc), gt(cenb, pb, vc)))),
 +      max(max(gt(en, pa, pb), gt(enb, pa, pb)), max(gt(en, qa, qb), gt(enb, qa, qb))))}
 .func booster(bst, bstb, boot, top, bot, pg, mid, ref, vd)
 + {max(max(max(gt(boot, top, vd), gt(bstb, bot, 0)), max(gt(pg, boot, top), gt(bst, pg, vd))),
@@ -81,7 +81,7 @@ cloadn  outn 0 1p
 + from=50n to=970n
 .meas tran vgt_xs3_boost_v max par('booster(v(xdut.phi1e_boost), v(xdut.phi1e_boost_b), v(xdut.xs3.boot), v(xdut.xs3.top), v(xdut.xs3.bot), v(xdut.xs3.pg), v(xdut.xs3.mid), v(vocm), v(vdd))')
 + from=50n to=970n
-.meas tran vgt_xrst_sw_v max par('rstsw(v(outp), v(outn), v(xdut.a1), v(xdut.a2), v(xdut.rst_o), v(xdut.rst_o_b), v(xdut.xrst.boot))')
+.meas tran vgt_xrst_sw_v max par('rstsw(v(outp), v(outn), v(xdut.a1), v(xdut.a2), v(xdut.rst_o), v(xdut.rst_o_b), v(xdut.xrst.cen), v(xdut.xrst.cenb), v(xdut.xrst.boot), v(vocm))')
 + from=50n to=970n
 .meas tran vgt_xrst_boost_v max par('booster(v(xdut.rst_boost), v(xdut.rst_boost_b), v(xdut.xrst.boot), v(xdut.xrst.top), v(xdut.xrst.bot), v(xdut.xrst.pg), v(xdut.xrst.mid), v(vocm), v(vdd))')
 + from=50n to=970n

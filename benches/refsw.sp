@@ -142,7 +142,7 @@ cqd2    qd2 0 0.2p
 + from=200n to=27u
 .meas tran sw_b   max par('max(abs(v(xb.boot)-v(qb1)), abs(v(xb.boot)-v(qb2)))')
 + from=200n to=27u
-.meas tran tg_b   max par('max(max(max(abs(v(ph)-v(pb1)), abs(v(ph)-v(pb2))), max(abs(v(ph)-v(qb1)), abs(v(ph)-v(qb2)))), max(max(abs(v(phb)-v(pb1)), abs(v(phb)-v(pb2))), max(abs(v(phb)-v(qb1)), abs(v(phb)-v(qb2)))))')
+.meas tran tg_b   max par('max(max(max(max(abs(v(ph)-v(pb1)), abs(v(ph)-v(pb2))), max(abs(v(ph)-v(qb1)), abs(v(ph)-v(qb2)))), max(max(abs(v(phb)-v(pb1)), abs(v(phb)-v(pb2))), max(abs(v(phb)-v(qb1)), abs(v(phb)-v(qb2))))), max(max(abs(v(xb.cen)-v(vocm)), abs(v(xb.cenb)-v(vocm))), max(max(abs(v(xb.cen)-v(pb1)), abs(v(xb.cen)-v(pb2))), max(abs(v(xb.cenb)-v(pb1)), abs(v(xb.cenb)-v(pb2))))))')
 + from=200n to=27u
 .meas tran bc_b   max par('max(max(max(abs(v(xb.boot)-v(xb.top)), abs(v(xb.boot)-v(vdd))), max(abs(v(xb.boot)-v(xb.bot)), abs(v(xb.boot)-v(vocm)))), abs(v(xb.boot)-v(xb.pg)))')
 + from=200n to=27u
@@ -159,7 +159,7 @@ cqd2    qd2 0 0.2p
 * reset cell at the rails
 .meas tran sw_d   max par('max(abs(v(xd.boot)-v(qd1)), abs(v(xd.boot)-v(qd2)))')
 + from=200n to=27u
-.meas tran tg_d   max par('max(max(max(abs(v(ph)-v(pd1)), abs(v(ph)-v(pd2))), max(abs(v(ph)-v(qd1)), abs(v(ph)-v(qd2)))), max(max(abs(v(phb)-v(pd1)), abs(v(phb)-v(pd2))), max(abs(v(phb)-v(qd1)), abs(v(phb)-v(qd2)))))')
+.meas tran tg_d   max par('max(max(max(max(abs(v(ph)-v(pd1)), abs(v(ph)-v(pd2))), max(abs(v(ph)-v(qd1)), abs(v(ph)-v(qd2)))), max(max(abs(v(phb)-v(pd1)), abs(v(phb)-v(pd2))), max(abs(v(phb)-v(qd1)), abs(v(phb)-v(qd2))))), max(max(abs(v(xd.cen)-v(vocm)), abs(v(xd.cenb)-v(vocm))), max(max(abs(v(xd.cen)-v(pd1)), abs(v(xd.cen)-v(pd2))), max(abs(v(xd.cenb)-v(pd1)), abs(v(xd.cenb)-v(pd2))))))')
 + from=200n to=27u
 .meas tran bc_d   max par('max(max(max(abs(v(xd.boot)-v(xd.top)), abs(v(xd.boot)-v(vdd))), max(abs(v(xd.boot)-v(xd.bot)), abs(v(xd.boot)-v(vocm)))), abs(v(xd.boot)-v(xd.pg)))')
 + from=200n to=27u
