@@ -42,13 +42,23 @@ cloadn  outn 0 1p
 * corner. reltol 1e-3 moves the figures by under 0.01 mV. Steps of 5 ns lost
 * two of 100 mismatch samples to "timestep too small" at a track start.
 .option reltol=1e-3
-.tran 0.1n 1000n 0 2n
+
+.control
+save v(outp) v(outn) v(vocm)
+tran 0.1n 1000n 0 2n
 
 * common mode at the end of each hold
-.param vocm_ref={vocm}
-.meas tran cm4 find par('(v(outp)+v(outn))/2') at=799.5n
-.meas tran cm5 find par('(v(outp)+v(outn))/2') at=999.5n
-.meas tran cmerr4_mv param='(cm4-vocm_ref)*1e3'
-.meas tran cmerr5_mv param='(cm5-vocm_ref)*1e3'
-.meas tran vocm_err_mv param='max(abs(cmerr4_mv), abs(cmerr5_mv))'
+* Read from vectors after the run. A par() measure would add a behavioural
+* source to the matrix, and such sources have stopped the transient at a
+* track start (design notes 2.10).
+let common = (v(outp) + v(outn)) / 2 - v(vocm)
+meas tran cm4 find common at=799.5n
+meas tran cm5 find common at=999.5n
+let cmerr4_mv = cm4 * 1e3
+let cmerr5_mv = cm5 * 1e3
+let vocm_err_mv = abs(cmerr4_mv) gt abs(cmerr5_mv) ? abs(cmerr4_mv) : abs(cmerr5_mv)
+echo "cmerr4_mv = $&cmerr4_mv"
+echo "cmerr5_mv = $&cmerr5_mv"
+echo "vocm_err_mv = $&vocm_err_mv"
+.endc
 .end
