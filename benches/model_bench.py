@@ -14,13 +14,18 @@ from model_fit import FitError, fit_line, fit_settling, fit_transfer, worst_diff
 from spice_deck import SimulationError, deck, figures, simulate, trim_replacements, write_spiceinit
 
 PERIOD = 200e-9
+FIRST_HOLD = 100e-9
 HOLD_READ = 60e-9
+STOP_MARGIN = 10e-9
 
 # ---- input sequences ------------------------------------------------------------
 # A warm-up sample, a fitting part whose first hold is the full-scale step
 # for the settling fit, then the shared sequence that model_match judges.
+# The first hold after the operating point settles differently, so the
+# warm-up stays. The fitting part ends at zero, the level ahead of the
+# shared sequence.
 WARM_UP = [0.0]
-FITTING = [0.4, -0.4, 0.2, -0.2, 0.0]
+FITTING = [0.4, -0.4, 0.0]
 SHARED = list(np.round(np.random.default_rng(5).uniform(-0.4, 0.4, 16), 4))
 
 RECORD_LENGTH = 4096
@@ -38,6 +43,8 @@ class BenchError(Exception):
 
 def level_source(levels):
     """PWL of the differential drive: level k stands from mid-hold k-1 to mid-hold k."""
+    if len(levels) < 1:
+        raise BenchError("no level to hold")
     points = [f"0 {levels[0]}"]
     for index, level in enumerate(levels[1:]):
         change = (150 + 200 * index) * 1e-9
@@ -46,7 +53,10 @@ def level_source(levels):
 
 
 def stop_time(count):
-    return 100e-9 + count * PERIOD
+    """End of the transient, just past the read of the last hold."""
+    if count < 1:
+        raise BenchError("no level to hold")
+    return FIRST_HOLD + (count - 1) * PERIOD + HOLD_READ + STOP_MARGIN
 
 
 # ---- model runs -----------------------------------------------------------------------
