@@ -40,10 +40,11 @@ cloadn  outn  0  1p
 
 * The truncation-error tolerance at twice ngspice's default: the step count
 * fell by 18 % and the held values moved by at most 1.7 uV (design notes 4.7).
-* reltol 5e-4 against 1e-4 elsewhere cuts the steps by a further third and
-* moves the held values by a few microvolts (design notes 4.10).
+* reltol 3e-4 against 1e-4 elsewhere cuts the steps by a further quarter and
+* moves the held values by a few microvolts, 5e-4 by up to 7.6 uV
+* (design notes 4.10).
 .option trtol=14
-.option reltol=5e-4
+.option reltol=3e-4
 
 .control
 save v(outp) v(outn) v(clk) v(vocm)
