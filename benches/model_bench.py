@@ -21,11 +21,10 @@ STOP_MARGIN = 10e-9
 # ---- input sequences ------------------------------------------------------------
 # A warm-up sample, a fitting part whose first hold is the full-scale step
 # for the settling fit, then the shared sequence that model_match judges.
-# The first hold after the operating point settles differently, so the
-# warm-up stays. The fitting part ends at zero, the level ahead of the
-# shared sequence.
+# The warm-up is kept because the first hold after the operating point
+# settles differently (design notes 4.10).
 WARM_UP = [0.0]
-FITTING = [0.4, -0.4, 0.0]
+FITTING = [0.4, -0.4, 0.2, -0.2, 0.0]
 SHARED = list(np.round(np.random.default_rng(5).uniform(-0.4, 0.4, 16), 4))
 
 RECORD_LENGTH = 4096

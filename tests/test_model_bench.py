@@ -50,7 +50,7 @@ class LevelSource(unittest.TestCase):
 class StopTime(unittest.TestCase):
     def test_known_answer(self):
         self.assertAlmostEqual(mb.stop_time(1), 170e-9, places=18)
-        self.assertAlmostEqual(mb.stop_time(20), 3970e-9, places=18)
+        self.assertAlmostEqual(mb.stop_time(22), 4370e-9, places=18)
 
     def test_last_hold_is_read(self):
         levels = [0.0, 0.4, -0.4, 0.0, 0.25]
