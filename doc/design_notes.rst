@@ -665,6 +665,45 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    11 minutes and stays on the pending list. Next in line are the model bench's transient (about 150 s at each
    corner) and the stretched hold of hold_cm_step, both without dropping a row or a corner.
 
+   The model bench's transient ran its 22 holds to 4.5 us at reltol 1e-4, with about 585 accepted steps a cycle,
+   nearly half of them in the first 50 ns of track. It now ends 10 ns after the read of the last hold (4.37 us,
+   which leaves out the last track) and runs at reltol 3e-4, set in model_tran.sp. The levels, the fit and the
+   rows are unchanged. `signoff sim` runs of the model bench at the five corners were made on commit 7dae0e9
+   (before) and commit 259a574 (after), one thread each and at most two at once, while other simulations shared
+   the machine. Their figures are given in the following table, before and after, with the CPU time of the whole run
+   (extraction, DC deck and model included) in seconds.
+
+   =======  ==============  =============  ===================  =================
+   corner   steps           CPU (s)        match_mv             sfdr_db
+   =======  ==============  =============  ===================  =================
+   tt       12,876 / 9,099  154.8 / 100.1  0.013414 / 0.014384  113.391 / 113.391
+   ss_cold  12,506 / 8,861  153.5 / 105.8  0.018056 / 0.018093  109.957 / 109.959
+   ss_hot   12,153 / 8,497  152.9 / 98.5   0.021639 / 0.022918  103.686 / 103.689
+   ff_cold  13,483 / 9,597  171.5 / 104.9  0.007829 / 0.007896  117.344 / 117.344
+   ff_hot   12,992 / 9,275  168.2 / 105.5  0.017936 / 0.018918  110.678 / 110.678
+   =======  ==============  =============  ===================  =================
+
+   The steps fell by 29 % at every corner and the five runs by 286 CPU seconds, about 4.8 CPU minutes of a CI run.
+   The sixteen shared held values moved by at most 1.9 uV at tt and at the cold corners and by 5.1 and 5.2 uV at
+   ss_hot and ff_hot, and the fitting holds by up to 9.7 uV (-0.4 V at ff_hot), which moved the fitted hold offset
+   by 2.7 uV there. The changes below were also run and were not kept.
+
+   - reltol 5e-4 (commit 80c0738, five corners, with three fitting holds): 7,128 steps at tt, but the shared held
+     values moved by up to 7.6 uV (ff_hot). reltol 1e-3 at tt alone: 5,850 steps and moves of up to 5.4 uV.
+   - Three fitting holds (0.4, -0.4 and 0 V) save two cycles, but the line fit is worse at the hot corners. On the
+     records of the runs of 7dae0e9, model_match reads 26.5 against 21.6 uV at ss_hot and 22.0 against 17.9 uV at
+     ff_hot, and the runs of commit 494f69e gave 28.1 and 23.3 uV.
+   - Without the warm-up hold, the first hold after the operating point is the full-scale step, and it settles
+     differently. At tt the settling fit gave a delay of 5.1 ns against 3.9 ns and an rms error of 13.2 against
+     6.6 mV.
+
+   hold_cm_step was not changed. Its runs of commit 7dae0e9 took 48.2 to 52.7 CPU seconds each. The slow
+   common-mode path still moves the output common mode by about 2 uV after 2.75 us, so an earlier final read
+   changes overshoot_pct (16.802 % read at 2.7 us against 16.815 % at tt) to save about 7 % of the steps. A
+   maximum step of 5 ns in place of 2 ns cut the accepted steps at tt from 2,282 to 1,417, but moved cm_err60_mv
+   from 4.531 to 4.550 mV and overshoot_pct to 16.875 %, and 10 ns moved overshoot_pct to 16.917 %. No CI run
+   has been timed with the model bench's cut, so the aim stays on the pending list.
+
 5 Layout
 ========
 
