@@ -386,6 +386,37 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    five corners (nominal, extracted amplifier, every other cell a schematic) on the working tree, against the
    clean-clone CI run of commit 6847b25, and from the review's runs.
 
+2.9 Phase generator nodes past the rails
+   Saving every node of rail_same (2.8) showed that the phase generator overshoots the rails every cycle, whatever
+   the input. Its delay stages were inverters and NANDs of long-channel devices (0.7 to 3 um) driven by fast
+   minimum-length edges. The long driver's channel charge and gate-to-drain capacitance kicked its output past the
+   rails before the slow stage could answer: park_mid reached -0.48 and +1.77 V at ff_cold, and devices of the
+   park, reset-boost and summing-boost chains saw 1.55 to 1.81 V at ff_cold and up to 1.65 V at tt. No row looked
+   at them, since the stress rows cover the switches only.
+
+   Each delay stage now switches with minimum-length devices at its output and reaches the rail through an
+   always-on long device (its gate tied to the opposite rail), and a MOS capacitor loads the delay node. A fast
+   input edge then couples only through a minimum gate. The phase bench gains stress_v, the widest span of any
+   node inside the cell over the run, at least vdd to ground, which bounds every device's gate-to-terminal
+   voltage (phase_stress, at most 1.45 V). Every delay is at least as long as before.
+
+   The figures come from `signoff sim` of phase at the five corners on the cell before the change and on the
+   final tree.
+
+   ==========  =============  ============  ============  ============  ================  ================
+   corner      stress_v       stress_v      gap_min       gap_max       park to phi1      boost wait
+               before         after         after         after         after (before)    after (before)
+   ==========  =============  ============  ============  ============  ================  ================
+   tt          2.048 V        1.302 V       0.785 ns      0.926 ns      1.173 (1.140) ns  2.911 (2.803) ns
+   ss_cold     1.764 V        1.220 V       1.183 ns      1.297 ns      1.443 (1.335) ns  3.183 (2.542) ns
+   ss_hot      1.831 V        1.182 V       1.369 ns      1.440 ns      2.063 (1.859) ns  5.204 (4.618) ns
+   ff_cold     2.251 V        1.418 V       0.500 ns      0.652 ns      0.777 (0.717) ns  1.968 (1.929) ns
+   ff_hot      2.321 V        1.404 V       0.665 ns      0.854 ns      1.462 (1.021) ns  3.925 (3.483) ns
+   ==========  =============  ============  ============  ============  ================  ================
+
+   The rows of settle, rail and rail_same at the five corners moved by at most 2 uV in settling, 0.29 mV in output
+   common mode, 0.013 mV in memory and 0.011 V in switch stress against the same runs before the change.
+
 3 Calibration logic
 ===================
 
