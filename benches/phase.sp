@@ -165,6 +165,8 @@ xcw13   park    0 cparasitic c=10f
 * ============================================================================
 * widest node span inside the generator, after start-up
 * ============================================================================
+* Every node of xdut is listed here, so a node added to the cell must be added
+* to this list as well.
 .meas tran hi_clk           max v(clk)               from=50n
 .meas tran lo_clk           min v(clk)               from=50n
 .meas tran hi_cal_mode      max v(cal_mode)          from=50n

@@ -400,6 +400,16 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    node inside the cell over the run, at least vdd to ground, which bounds every device's gate-to-terminal
    voltage (phase_stress, at most 1.45 V). Every delay is at least as long as before.
 
+   Four steps of the rebuild failed first. With the long device between the switch and the slow node, its
+   channel charge was drawn from the node when its source jumped, 70 to 100 mV past the rail, so the long device
+   now sits at the rail. Slow nodes that drove gates with two or more inputs were kicked by those gates' channel
+   charge (rst_late +0.15 V), so every slow node now drives a minimum inverter first. Series-stack nodes left
+   floating at a rail were pushed 0.15 to 0.23 V past it, so the input that turns off last sits next to the
+   output, the clock gate has a keeper, and MOS capacitors hold the stacks where no order works. The new stage's
+   delay spreads more over the corners than the long inverters did, and the phi1-to-phi2 gap reached 1.54 ns at
+   ss_hot, so each slow node carries only the capacitor that turns on late in its timed edge, and the reset to
+   phi2 chain is timed by a PMOS edge.
+
    The figures come from `signoff sim` of phase at the five corners on the cell before the change and on the
    final tree.
 
