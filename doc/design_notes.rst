@@ -426,6 +426,9 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
 
    The rows of settle, rail and rail_same at the five corners moved by at most 2 uV in settling, 0.29 mV in output
    common mode, 0.013 mV in memory and 0.011 V in switch stress against the same runs before the change.
+   `signoff sim` of phase at the twelve corners of the crossings configuration met every gap row there, with
+   stress_v at most 1.432 V. phase_stress is not yet a row of that configuration, and make crossings was not
+   rerun on this circuit.
 
 3 Calibration logic
 ===================
