@@ -395,11 +395,12 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    park, reset-boost and summing-boost chains saw 1.55 to 1.81 V at ff_cold and up to 1.65 V at tt. No row looked
    at them, since the stress rows cover the switches only.
 
-   Each delay stage now switches with minimum-length devices at its output and reaches the rail through an
-   always-on long device (its gate tied to the opposite rail), and a MOS capacitor loads the delay node. A fast
-   input edge then couples only through a minimum gate. The phase bench gains stress_v, the widest span of any
-   node inside the cell over the run, at least vdd to ground, which bounds every device's gate-to-terminal
-   voltage (phase_stress, at most 1.45 V). Every delay is at least as long as before.
+   A rebuild was made on the branch rs (commit b68c7ca) and is not merged. Each delay stage there switches with
+   minimum-length devices at its output and reaches the rail through an always-on long device (its gate tied to
+   the opposite rail), and a MOS capacitor loads the delay node. A fast input edge then couples only through a
+   minimum gate. The branch's phase bench gains stress_v, the widest span of any node inside the cell over the
+   run, at least vdd to ground, which bounds every device's gate-to-terminal voltage (phase_stress, at most
+   1.45 V). Every delay is at least as long as before.
 
    Four steps of the rebuild failed first. With the long device between the switch and the slow node, its
    channel charge was drawn from the node when its source jumped, 70 to 100 mV past the rail, so the long device
@@ -411,9 +412,8 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    ss_hot, so each slow node carries only the capacitor that turns on late in its timed edge, and the reset to
    phi2 chain is timed by a PMOS edge.
 
-   The figures come from `signoff sim` of phase at the five corners on the cell before the change and on the
-   rebuild, first on the branch rs and again on commit f7d46b5 (the rebuild merged onto main), which gave the
-   same values to the last digit shown.
+   The figures come from `signoff sim` of phase at the five corners on the cell before the change and on that
+   branch.
 
    ==========  =============  ============  ============  ============  ================  ================
    corner      stress_v       stress_v      gap_min       gap_max       park to phi1      boost wait
@@ -432,44 +432,11 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    stress_v at most 1.432 V. phase_stress is not yet a row of that configuration, and make crossings was not
    rerun on this circuit.
 
-   The clean-clone CI run of commit b68c7ca stopped two of its mismatch runs of the whole macro with "timestep
-   too small, trouble with node ib" at the start of a track phase: cal at ss_cold sample 1 (22.2 us) and cm_hold
-   at ff_cold sample 4 (605 ns). Both stop again at the same instants on commit f7d46b5 (`signoff sim` of cal at
-   ss_cold with two samples and of cm_hold at ff_cold with four). The same runs finished on the circuit before the
-   rebuild (CI run of commit 7ddf30a). Waveforms of every node at the two stops show no circuit event behind them,
-   so the circuit is not changed for them. The evidence is listed below.
-
-   * In cal the chain is held by calibration, and the stop falls 2.5 ns after a clock edge that moves no phase
-     output. No node of the macro moves faster than 0.5 mV/ns there, and the step had doubled from 17 ps to
-     0.95 ns since the edge. From that point no step down to 6e-21 s is accepted.
-   * In cm_hold the stop falls 5 ns into track, while park_end rises to end the park pulse. The last accepted
-     point agrees within 41 mV with a run at 0.5 ns maximum step, so the solution there is right, yet no step
-     from it down to 2.5e-21 s is accepted. With an iteration limit of 100 (itl4) the run stops at the same
-     point after the same number of iterations, so Newton's iteration count is not what fails.
-   * cm_hold at ff_cold sample 4 finishes at every other maximum step tried, 26 values from 1 to 5 ns (1.80 to
-     2.20 ns in steps of 0.02 ns among them), with vocm_err 0.27 to 0.31 mV. Only 2 ns, the bench's own value,
-     stops.
-   * The node named in the message is only the first free node of the matrix (ib follows vdd and vocm). With
-     the sources moved below the macro the same run stops at the same time naming xdut.xphase.cal_b, and cal at
-     a 5.1 ns maximum step stops at 22.2025 us with no node named at all. The operating point of both benches
-     passes through NaN at that first node during gmin stepping, which is where the name comes from.
-   * Fixed seeds draw the mismatch of every device in netlist order, and the phase generator is the first cell
-     of the macro. The rebuild has 28 more devices, so every later cell of sample N differs from sample N before
-     the rebuild, and the runs that finished on the old circuit are other draws. The old generator with 28 idle
-     devices appended, which gives every later cell the stopped run's draws, finishes cm_hold at ff_cold sample 4.
-     The stop therefore needs the rebuild's waveforms in that run, but no fault of the circuit was found in them.
-
-   A broader check of the track start on commit f7d46b5 stopped nowhere else. cm_hold finished 19 of 20
-   samples at ff_cold (all but sample 4, vocm_err 0.58 to 5.21 mV) and 20 of 20 at ss_cold (1.35 to 6.10 mV),
-   and settle at tt finished nominal and 10 samples (hold_settling_mismatch at most 0.007 mV, hold_memory_mismatch
-   at most 0.010 mV).
-
-   The stops are the simulator's. From a point that is right, and in cal at rest, ngspice's step control
-   rejects every step until it falls below its minimum. The unchanged iteration count and the missing node name
-   point at the truncation-error estimate rather than at Newton, but the device behind it was not found. The
-   cm_hold deck already records the same kind of stop on the old circuit (two of 100 samples at 5 ns steps). No
-   option and no limit was changed, so the two runs still stop, and the overshoot stays a listed fault
-   (phase_overstress in the pending list) until main's CI passes with the rebuild.
+   The clean-clone CI run of commit b68c7ca did not pass, so the rebuild was not merged. Two of the 115 mismatch
+   runs of the whole macro stopped with "timestep too small, trouble with node ib" at the start of a track phase:
+   cal at ss_cold sample 1 (22.2 us) and cm_hold at ff_cold sample 4 (605 ns). The same runs finished on the
+   circuit before the rebuild (CI run of commit 7ddf30a). The cause has not been found. The overshoot stays a
+   listed fault (phase_overstress in the pending list), and the phase_stress row comes with the repair.
 
 3 Calibration logic
 ===================
