@@ -48,9 +48,8 @@ save v(outp) v(outn) v(vocm)
 tran 0.1n 1000n 0 2n
 
 * common mode at the end of each hold
-* Read from vectors after the run. A par() measure would add a behavioural
-* source to the matrix, and such sources have stopped the transient at a
-* track start (design notes 2.10).
+* Read from vectors after the run, so that no par() measure adds a
+* behavioural source to the circuit's matrix (design notes 2.10).
 let common = (v(outp) + v(outn)) / 2 - v(vocm)
 meas tran cm4 find common at=799.5n
 meas tran cm5 find common at=999.5n
