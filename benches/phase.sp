@@ -34,7 +34,7 @@ xpkn    xn   vocm park 0 dhv_park
 
 * loads, summing node and reset switches
 xs3     sp   vocm sn vocm phi1e phi1e_b phi1e_boost phi1e_boost_b vocm vdd 0 dhv_refsw
-xrst    op   on   a1 a2 rst_o rst_o_b rst_boost rst_boost_b vocm vdd 0 dhv_rstsw
+xrst    op   on   a1 a2 rst_o rst_o_b rst_boost rst_boost_b cal_mode vocm vdd 0 dhv_rstsw
 cop     op   0    1p
 con     on   0    1p
 ca1     a1   0    0.2p

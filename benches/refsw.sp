@@ -66,7 +66,7 @@ rpb1    lo pb1 10k
 rpb2    hi pb2 10k
 rqb1    hi qb1 10k
 rqb2    lo qb2 10k
-xb      pb1 pb2 qb1 qb2 ph phb ph phb vocm vdd 0 dhv_rstsw
+xb      pb1 pb2 qb1 qb2 ph phb ph phb 0 vocm vdd 0 dhv_rstsw
 cpb1    pb1 0 1.1p
 cpb2    pb2 0 1.1p
 cqb1    qb1 0 0.2p
@@ -88,7 +88,7 @@ rpd1    0   pd1 10k
 rpd2    vdd pd2 10k
 rqd1    vdd qd1 10k
 rqd2    0   qd2 10k
-xd      pd1 pd2 qd1 qd2 ph phb off offb vocm vdd 0 dhv_rstsw
+xd      pd1 pd2 qd1 qd2 ph phb off offb 0 vocm vdd 0 dhv_rstsw
 cpd1    pd1 0 1.1p
 cpd2    pd2 0 1.1p
 cqd1    qd1 0 0.2p

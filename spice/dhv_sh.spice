@@ -38,7 +38,7 @@ xcwsp   sp  vss cparasitic c=20f
 xcwsn   sn  vss cparasitic c=20f
 
 * amplifier reset, outputs and Miller nodes
-xrst    outp outn a1 a2 rst_o rst_o_b rst_boost rst_boost_b vocm vdd vss dhv_rstsw
+xrst    outp outn a1 a2 rst_o rst_o_b rst_boost rst_boost_b cal_mode vocm vdd vss dhv_rstsw
 
 * hold amplifier, inp capacitor on in-, inn capacitor on in+
 xcore   sn sp outp outn a1 a2 vr1 vocm ib t0 t1 t2 t3 t4 t5 vdd vss dhv_core
