@@ -16,7 +16,9 @@ gates referenced to vocm, so they stay on at mid-rail at 1.08 V. At power-up the
 offset with a StrongARM comparator and sets a signed 6-bit trim code in a current DAC on the first-stage nodes.
 The output common mode is held by a fast loop through the second-stage sinks and a slow loop that sets the fast
 loop's DC point. At the start of track the bottom plates are parked at vocm before the input switches close, and
-every boosted gate is lifted only after its node has reached its reference level.
+every boosted gate is lifted only after its node has reached its reference level. In track, outside calibration,
+the outputs are also tied to vocm, so a sample with its input common mode at a rail leaves no wound-up loop to
+disturb the next held difference.
 
 The block diagram is shown below.
 
@@ -32,7 +34,7 @@ The block diagram is shown below.
                                                          +--->| in+               outn |---+--- outn  1 pF
   inn  (mirror image: xn, sn on in+, phi2 to outn) ------+    | dhv_amp  dhv_trim  bias |   |
                                                               +----------+--------------+   |
-                                                    rst_o: outp-outn, a1-a2 |  trim[5:0]    |
+                                               rst_o: outp-outn-vocm, a1-a2 |  trim[5:0]    |
   clk ------> dhv_phase --> park phi1e phi1 phi2 rst_o                      |               v
   reset, cal_start --> dhv_cal (SystemVerilog) --> trim[5:0], cal_done <----+--- dhv_comp <-+
   ib   ------> dhv_bias --> amplifier and trim DAC currents
@@ -47,7 +49,8 @@ pin         direction  description
 ==========  =========  ================================================================================
 inp, inn    input      differential input, 0.6 V common mode, 0.8 Vppd full scale, 200 ohm per side
 outp, outn  output     held differential output into 1 pF per side, common mode at vocm
-vocm        input      output common mode and amplifier reset level, 0.6 V; the trim divider draws 1.5 uA
+vocm        input      output common mode and amplifier reset level, 0.6 V; the trim divider draws 1.5 uA,
+                       and in track the output tie carries about 6 uA on average with peaks near 1 mA
 ib          input      reference current, 10 uA drawn out of the pin
 clk         input      5 MHz, 50 % duty, high for track
 reset       input      active high, asserted asynchronously, released on a rising clk edge inside
@@ -64,9 +67,9 @@ vdd, vss    supply     1.08 to 1.32 V, vss at 0 V
 3.1 Sampling
    The macro tracks while clk is high. On the falling edge phi1e opens the summing-node switches first, then phi1
    opens the input switches, and phi2 flips the capacitors onto the outputs. The hold starts about 3.9 ns after
-   the falling edge at tt (model bench, fitted delay, CI run of commit 7ddf30a) and the output is valid from 60 ns after that edge until
-   clk rises. At the rising edge rst_o shorts the outputs together and the first-stage nodes as well, so the
-   converter must take its sample before that edge. The valid window is 60 to 100 ns after the falling edge at
+   the falling edge at tt (model bench, fitted delay, signoff run of commit e60512b) and the output is valid from 60 ns after that edge until
+   clk rises. At the rising edge rst_o shorts the outputs together and the first-stage nodes as well, and ties
+   the outputs to vocm outside calibration, so the converter must take its sample before that edge. The valid window is 60 to 100 ns after the falling edge at
    5 MHz. After the rising edge the park switches pull the bottom plates toward vocm for 3.5 to 8.3 ns, phi1
    closes once they have opened, and the summing-node switches and the first-stage reset are boosted 1.6 to 4.3 ns after their
    nodes are driven. In calibration the bottom plates stay parked.
@@ -77,7 +80,7 @@ vdd, vss    supply     1.08 to 1.32 V, vss at 0 V
    pulse of any width after it, starts the search, which takes six decisions of 4 reset, 16 integrate and 1
    compare cycles. cal_done rises 129 cycles (25.8 us) after a cal_start on the release edge, and the code and
    cal_done then hold until reset, a second cal_start included. In the cal bench, with reset released at 1 us,
-   cal_done rises at 26.8 us at every corner (limit 28 us, extracted amplifier, CI run of commit 7ddf30a). The input may run during calibration, because the
+   cal_done rises at 26.8 us at every corner (limit 28 us, extracted amplifier, signoff run of commit e60512b). The input may run during calibration, because the
    input switches are open while the amplifier integrates its offset.
 
 4 Electrical characteristics
@@ -88,7 +91,7 @@ the nominal tt run and its worst value over the five corners (tt, ss_cold, ss_ho
 row has them, its fixed-seed mismatch samples. The last column names what was simulated: the macro with the drawn
 amplifier's capacitance extraction and the other cells from their schematics, the schematics alone, the real-number
 model with parameters from the same corner's transistor runs, or the logic in Icarus and OpenROAD. Every value
-comes from the CI run of commit 7ddf30a, and the table is generated by doc/characteristics.py.
+comes from the `signoff run` of commit e60512b, and the table is generated by doc/characteristics.py.
 
 .. include:: characteristics.rst
 
@@ -128,7 +131,7 @@ The model bench (benches/model_bench.py) runs these decks at each corner, runs t
 code, runs the transistors at that code on one warm-up, five fitting and sixteen shared held samples, and then runs
 the model on the same sequence and on a coherent 4096-sample record of a 0.8 Vppd sine at 2039/4096 of the clock.
 model.match_mv is the largest difference of the sixteen shared held values, and model.sfdr_db the SFDR of the
-record. The parameters found at each corner in the CI run of commit 7ddf30a are listed in the following table.
+record. The parameters found at each corner in the signoff run of commit e60512b are listed in the following table.
 
 .. include:: model_parameters.rst
 
@@ -137,7 +140,7 @@ record. The parameters found at each corner in the CI run of commit 7ddf30a are 
 
 The held noise is an estimate, because ngspice has no periodic noise analysis. The noise bench adds the kT/C of
 the sampling capacitors to a .noise run of the hold phase with the amplifier extracted, and gives 117 uV rms at tt
-and 144 uV rms at ff_hot in the CI run of commit 7ddf30a (a stretch row of 200 uV rms).
+and 144 uV rms at ff_hot in the signoff run of commit e60512b (a stretch row of 200 uV rms).
 
 7 Supply and common-mode rejection
 ==================================
@@ -146,7 +149,7 @@ The rejection bench holds 0.2 V differential in three macros side by side: one a
 higher, and one with the input common mode 50 mV higher. The differences of the held values 60 ns into the third
 hold give the static rejection of the held output, listed in the following table. The bench has no row, so the
 sign-off run leaves it out, and `make datasheet` runs it at the five corners. The values are from that run on
-commit 7ddf30a, with the amplifier extracted.
+commit e60512b, with the amplifier extracted.
 
 .. include:: rejection.rst
 
@@ -154,10 +157,10 @@ commit 7ddf30a, with the amplifier extracted.
 =======
 
 make yield runs 200 fixed-seed mismatch samples at 1.08 V, slow, -40 C. Each sample finds its trim code by DC and
-then runs the settle transient at that code. On the circuit of commit f74324a all 200 samples met settling
+then runs the settle transient at that code. On the circuit of commit e60512b all 200 samples met settling
 (0.8 mV), hold memory (0.8 mV), trimmed offset (1.5 mV) and output common mode (20 mV), a share of 1.0 against
-the stretch row of 0.97. The worst output common mode was 9.90 mV (sample 140) and the worst trimmed offset
-0.633 mV (sample 86). make yield has not been rerun since the reset switch was split (dhv_rstsw).
+the stretch row of 0.97. The worst output common mode was 9.75 mV (sample 16, mean 4.52 mV) and the worst
+trimmed offset 0.633 mV (sample 86).
 
 9 Open items
 ============
@@ -167,16 +170,18 @@ Items not met are listed in the following table; signoff/pending holds the same 
 ==================  ========================================================================================
 item                state
 ==================  ========================================================================================
-rail_same_stress    1.85 V at ff_cold against 1.45 V with the input common mode near vdd (both inputs at vdd,
+rail_same_stress    1.71 V at ff_cold against 1.45 V with the input common mode near vdd (both inputs at vdd,
                     or inp at vdd with inn at 0.45 V); the summing nodes fall below ground in hold and the
                     phi1e pass PMOS, its gate at vdd, sees over 1.45 V. Three repairs have been tried; the
                     reset switch was repaired on the way
-rail_same_memory    2.65 mV at ff_cold against 0.8 mV for a +0.4 V sample right after such a sample; the
-                    output common-mode loop winds up while the outputs sit at ground
+rail_cm_windup      after such a sample the output common mode at the end of the next hold is still 87 to
+                    100 mV off vocm, though the held difference now meets rail_same_memory (0.50 mV)
 phase_overstress    23 devices of the phase generator see up to 1.81 V, because its long-channel delay stages
-                    overshoot the rails; a rebuild is on a branch and not merged
-CI CPU time         211.0 CPU minutes (1841 s) against the aim of 200, in the clean-clone run of commit
-                    f20caa4 with nothing else on the machine
+                    overshoot the rails; a rebuild is on a branch, and its fast stages stop the simulator's
+                    step control in a few mismatch runs, so it is not merged
+CI CPU time         201.0 CPU minutes (1769 s) against the aim of 200, in the clean-clone run of commit
+                    10187fd with nothing else on the machine; the model bench's transient has since been
+                    cut by about 5 CPU minutes (design notes 4.10)
 ==================  ========================================================================================
 
 10 Layout

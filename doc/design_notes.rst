@@ -432,11 +432,89 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    stress_v at most 1.432 V. phase_stress is not yet a row of that configuration, and make crossings was not
    rerun on this circuit.
 
-   The clean-clone CI run of commit b68c7ca did not pass, so the rebuild was not merged. Two of the 115 mismatch
-   runs of the whole macro stopped with "timestep too small, trouble with node ib" at the start of a track phase:
-   cal at ss_cold sample 1 (22.2 us) and cm_hold at ff_cold sample 4 (605 ns). The same runs finished on the
-   circuit before the rebuild (CI run of commit 7ddf30a). The cause has not been found. The overshoot stays a
-   listed fault (phase_overstress in the pending list), and the phase_stress row comes with the repair.
+   The clean-clone CI run of commit b68c7ca stopped two of its mismatch runs of the whole macro with "timestep
+   too small, trouble with node ib" at the start of a track phase: cal at ss_cold sample 1 (22.2 us) and cm_hold
+   at ff_cold sample 4 (605 ns). Both stop again at the same instants once the branch is merged onto commit
+   7dae0e9 (commit f7d46b5 on branch ph2, `signoff sim` of cal at ss_cold with two samples and of cm_hold at
+   ff_cold with four). Waveforms of every node at the two stops show no circuit event behind them.
+
+   * In cal the chain is held by calibration, and the stop falls 2.5 ns after a clock edge that moves no phase
+     output. No node of the macro moves faster than 0.5 mV/ns there, and the step had doubled from 17 ps to
+     0.95 ns since the edge. From that point no step down to 6e-21 s is accepted.
+   * In cm_hold the stop falls 5 ns into track, while park_end rises to end the park pulse. The last accepted
+     point agrees within 41 mV with a run at 0.5 ns maximum step, yet no step from it down to 2.5e-21 s is
+     accepted. With an iteration limit of 100 (itl4) the run stops at the same point after the same number of
+     iterations, so Newton's iteration count is not what fails.
+   * cm_hold at ff_cold sample 4 finishes at every other maximum step tried, 26 values from 1 to 5 ns, with
+     vocm_err 0.27 to 0.31 mV. Only 2 ns, the bench's own value, stops.
+   * The node named in the message is only the first free node of the matrix. With the sources moved below the
+     macro the same run names xdut.xphase.cal_b, and cal at a 5.1 ns maximum step names no node at all.
+   * Fixed seeds draw the mismatch of every device in netlist order, and the phase generator is the first cell
+     of the macro. Any change of a cell's device count therefore gives every later cell other draws for the same
+     sample number, and a sample can only be compared with itself on one netlist. The old generator with 28 idle
+     devices appended, which gives every later cell the stopped run's draws, finishes cm_hold at ff_cold sample 4.
+
+   The rebuild was merged onto main once more together with the output tie of 2.10 (commit f2e4f99). cm_hold at
+   the five corners with 20 samples each then stopped in two runs of 100, tt sample 9 at 812 ns and tt sample 15
+   at 607.5 ns. In sample 15 the last accepted step was 1.07 ns long, and park_end moved 0.45 V in it as the
+   minimum inverter behind the slow park_mid node switched. Both runs finish with the truncation-error tolerance
+   at 3 in place of 7 (trtol), with vocm_err within 0.1 mV of a neighbouring sample's, but each run then takes a
+   third longer, which CI's CPU time cannot carry across cal and cm_hold. The old generator, with its long-channel
+   stages and slower edges, finished all 100 cm_hold runs with the tie (`signoff sim` of the tree of commit
+   df84a78). So the stops follow the rebuilt stages' fast edges after slow ramps, in ngspice's step control. The
+   rebuild was taken off main again (commit eab1a6d) and stays on branch ph2, and the overshoot stays a listed
+   fault (phase_overstress). A rebuild whose fast stages do not follow a slow ramp directly, or a deck option
+   whose cost has been measured across every macro bench, is the way left open.
+
+2.10 Common-mode loops wound up by a rail sample
+   After a sample with the input common mode near vdd, the outputs collapse to ground in hold (2.8), and both
+   common-mode loops wind up: cmg1 rises to 1.05 V and a1 to 1.25 V, and cmg2 falls to 0.2 V. Waveforms of
+   rail_same at ff_cold on commit 7dae0e9 showed how this reached the next sample. In the following track the
+   outputs, shorted together but not to any level, came back by slewing at about 8.6 mV/ns, because the current
+   through the Miller capacitors held a1 high. They reached vocm only 70 ns into track and overshot by 90 mV.
+   cmo2's return had also kicked sinkg 70 mV above ref8 through XCE1, and it relaxes through the 500 kohm XRE1
+   for hundreds of nanoseconds. In the next hold the fast path was saturated, the output common mode rose to
+   250 mV above vocm, and the +0.4 V sample held with outp at 1.04 V, near the top of its swing, 2.65 mV short
+   (rail_same_memory, at most 0.8 mV).
+
+   The amplifier reset (dhv_rstsw) now also ties both outputs to vocm through a pass gate on each side while
+   rst_o is high outside calibration. The outputs then return at once, and the loops recover with the outputs
+   held at vocm. With 2 and 4 um devices rail_same_memory read 0.38 to 1.06 mV (1.06 mV at ss_hot, where the pass gate
+   at mid-rail is weakest against the output sinks). With 8 and 16 um it reads 0.26 to 0.50 mV. The tie gates
+   are driven inside the cell from rst_o_b and cal_mode. A first drive from rst_o and rst_o_b loaded rst_o and
+   widened the phi1e to rst_o gap at ss_hot, and a first gating without cal_mode closed the tie under reset,
+   where it hid the output loop from the startup row (design review, section 11). With cal_mode the startup
+   deck at tt with cmg2 held at ground reads 552.8 mV again, as it did before the tie.
+
+   Two other cures were tried in scratch runs and dropped. A shorter XRE1 (100 and 50 kohm in place of 500
+   kohm, ff_cold, no tie) made the memory 79 and 36 mV, because sinkg then follows cmo2 down during the collapse
+   and cmg2 reaches ground. A tie held only for the first 5, 20 or 60 ns of track (ideal pulse, ss_hot) left
+   0.69, 1.22 and 0.57 mV, against 0.47 mV for the whole track on the same tree (with the phase rebuild of 2.9),
+   so the tie must last through track.
+
+   The tie is not a full cure. The output common mode at the end of the first hold after a rail sample still
+   reads 87 to 100 mV off vocm (250 to 290 mV before), and a scratch run at tt still finds 39 mV one hold later.
+   Some node inside the amplifier stays wound, probably sinkg and the slow path, which the tie cannot reach. It
+   is listed as rail_cm_windup, and the way left open is to reset sinkg to ref8 and hold the slow path in track,
+   inside the amplifier when it is redrawn.
+
+   The tie also widens the spread of the output common mode over mismatch, since in track it holds the averaged
+   output at vocm whatever the loop's own offset, and the hold then starts from that level. In cm_hold the
+   largest error over the 20 samples of each corner rose from 3.1 to 5.1 mV (CI run of commit 10187fd) to 5.0
+   to 8.1 mV (8.08 mV at ff_hot sample 16, sign-off run of commit e60512b), against the limit of 20 mV and the
+   aim of 10 mV. On the tree of commit df84a78, whose draws differ, one sample reached 11.9 mV at ff_hot, and a
+   longer scratch run of it read -7.8 to -8.0 mV at the end of every hold from 1 to 6 us, so that is a steady
+   state and not a start-up transient. settle's output_cm at ss_cold rose from 3.21 to 4.66 mV.
+   rail_same_stress moved from 1.854 to 1.705 V at ff_cold, since the outputs now reach vocm as soon as rst_o
+   closes, while phi2 still joins them to the bottom plates.
+
+   rail_same_memory now reads 0.26 to 0.50 mV (0.50 mV at ss_cold), and every other row of the macro is met as
+   before, in the `signoff run signoff/dhavek.toml` of commit e60512b (its verdict read FAIL only because the
+   rail_same_memory row was still on the pending list, and the row has since been removed). The other figures
+   come from `signoff sim` of rail_same, startup, phase and refsw at the five corners on the work trees between
+   commits 7dae0e9 and e60512b, of cm_hold at the five corners with 20 samples on the trees of commits df84a78 and
+   128c86a (the second with the phase rebuild of 2.9, so its samples are other draws), and from scratch copies
+   of those run folders.
 
 3 Calibration logic
 ===================
@@ -1064,6 +1142,15 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    refsw_stress (V)          1.208     1.098     1.339     1.331   
    ========================  ========  ========  ========  ========
 
+
+6.7 Yield with the output tie
+   `make yield` was rerun on the circuit of commit e60512b (the reset cell of 2.8 and the output tie of 2.10),
+   `signoff run yield/dhavek-yield.toml` on three cores beside other runs, 4442 s. It ended SIGNOFF PASS. All 200
+   samples met hold settling, hold memory, trimmed offset and output common mode together (yield 1.0 and
+   yield_with_output_cm 1.0). The worst figures were 0.0171 mV of settling error (sample 95), 0.0139 mV of hold
+   memory (sample 31), 0.633 mV of trimmed offset (sample 86) and 9.75 mV of output common mode (sample 16), with
+   a mean of 4.52 mV and a standard deviation of 1.78 mV over the 200 samples (before, on commit 573f0c1, 9.90 mV
+   worst and 4.28 mV mean). The largest untrimmed offset was 4.67 mV (code -9, sample 104). No sample failed.
 
 7 Logic flow
 ============

@@ -413,3 +413,45 @@ not counted as a fault: the gate is boosted only while its channel is formed at 
 against the channel, and the device is off with its gate at ground. Not run by the review: cal at tt, ss_hot and
 ff_hot, calibration with inputs at the rails, start-up from a supply ramp, mismatch runs of the stress and memory
 cases.
+
+11 Review of the output tie to vocm
+===================================
+
+The output tie of design notes 2.10 changes the reset of the plan (R1, R7), so it was given, with the requirements
+and the plan, to a reviewer who had no part in it, on commit a9f4e37 (tie closed whenever rst_o is high). The
+cases were run with `signoff sim` at the five corners (nominal, extracted amplifier, schematic switches) and with
+scratch copies of those run folders, against the same tree with the reset cell of commit 7dae0e9.
+
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| id  | failing case                              | severity | fix                                           | covered by                                |
++=====+===========================================+==========+===============================================+===========================================+
+| V23 | The startup deck holds reset through the  | serious  | The tie is held open while cal_mode is high   | startup; the dead-loop case at tt reads   |
+|     | run, so rst_o stays high and the tie      | for the  | (commit e60512b). Calibration resets and      | 552.8 mV again, a scratch run             |
+|     | pinned the outputs. With the output loop  | bench    | start-up under reset run the loop free        |                                           |
+|     | killed (cmg2 at ground, or yslow at       |          |                                               |                                           |
+|     | ground) startup read 42.3 mV at tt        |          |                                               |                                           |
+|     | against 552.8 mV before the tie, so the   |          |                                               |                                           |
+|     | row lost 13 to 16 times its sensitivity   |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V24 | The windup is only partly cured: the      | minor    | None yet. Reset sinkg to ref8 and hold the    | rail_cm_windup (pending)                  |
+|     | output common mode at the end of the      | against  | slow path in track, inside the amplifier      |                                           |
+|     | first hold after a rail sample reads 87   | the rows | when it is redrawn                            |                                           |
+|     | to 100 mV off vocm (250 to 290 mV         |          |                                               |                                           |
+|     | before), and 39 mV one hold later at tt   |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+| V25 | The output common mode spreads more over  | minor    | None. The figure is rerun at the five corners | output_cm_mismatch                        |
+|     | mismatch: at ss_cold over 20 samples the  |          | and recorded                                  |                                           |
+|     | sigma of the end-of-hold error rose from  |          |                                               |                                           |
+|     | 1.37 to 1.76 mV and the worst from 5.12   |          |                                               |                                           |
+|     | to 6.67 mV, and settle at ss_cold read    |          |                                               |                                           |
+|     | 4.69 against 3.21 mV                      |          |                                               |                                           |
++-----+-------------------------------------------+----------+-----------------------------------------------+-------------------------------------------+
+
+The reviewer found no fault in the tie's timing against phi2 (it opens 0.48 to 1.07 ns before phi2 closes and
+closes 0.39 to 0.92 ns before phi2 opens, with no overlap), in the held value (settle at five corners and ten
+samples at tt as before), in the stress of the tie devices (at most 1.36 V in rail_same), in the supply current
+(435.7 against 434.3 uA at tt) or in the first-stage common mode at start-up. The vocm pin now carries -6.1 to
++6.0 uA on average in track, against -2.2 to -3.8 uA, with peaks of -946 and +255 uA at ff_hot against -640 and
++156 uA. rail_same_stress was still missed on the phi1e pass PMOS (V17). Not run by the review: cal, hold_cm_step,
+noise, loop_cm2, function, the phase bench, mismatch runs of rail_same, the skewed crossings and a vocm source with
+a real impedance.

@@ -11,10 +11,11 @@ first-stage nodes.
 The output common mode is held by a fast loop through the second-stage sinks and a slow loop that sets the fast
 loop's DC point, so it stays within a few millivolts of vocm over mismatch at every corner. At the start of track
 the bottom plates are parked at vocm before the input switches close, and every boosted gate is lifted only after
-its node has reached its reference level. The outputs are shorted in track by a plain pass gate. Inputs at
-opposite rails keep every switch under 1.45 V. An input common mode well above vocm (both inputs near vdd, or one
-at vdd and the other near 0.45 V) still takes the summing-node pass PMOS past that limit, which is on the pending
-list.
+its node has reached its reference level. In track the outputs are shorted by a plain pass gate and, outside
+calibration, tied to vocm, so that a sample with its input common mode at a rail leaves no wound-up loop to
+disturb the next held difference. Inputs at opposite rails keep every switch under 1.45 V. An input common mode
+well above vocm (both inputs near vdd, or one at vdd and the other near 0.45 V) still takes the summing-node pass
+PMOS past that limit, and leaves the next hold's output common mode about 0.1 V off, both on the pending list.
 
 ## 1 Block diagram
 
@@ -29,7 +30,7 @@ list.
                                                          +--->| in+               outn |---+--- outn  1 pF
   inn  (mirror image: xn, sn on in+, phi2 to outn) ------+    | dhv_amp  dhv_trim  bias |   |
                                                               +----------+--------------+   |
-                                   rstsw on rst_o: outp-outn, a1-a2 boosted |  trim[5:0]    |
+                                   rstsw on rst_o: outp-outn-vocm, a1-a2    |  trim[5:0]    |
   clk ------> dhv_phase --> park phi1e phi1 phi2 rst_o                      |               v
   reset, cal_start --> dhv_cal (SystemVerilog) --> trim[5:0], cal_done <----+--- dhv_comp <-+
   ib   ------> dhv_bias --> amplifier and trim DAC currents
@@ -46,28 +47,28 @@ every row of the specification and of the project, with its typical and worst va
 
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
 the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row has them, its
-fixed-seed mismatch samples. Every figure is from the `signoff run signoff/dhavek.toml` of `.ci/run` on a clean
-clone of commit 7ddf30a (extracted amplifier, verdict SIGNOFF OPEN, 2084 s on 8 cores and 218.4 CPU minutes,
-while another simulation used two of the cores).
+fixed-seed mismatch samples. Every figure is from a `signoff run signoff/dhavek.toml` of commit e60512b in the
+work tree (extracted amplifier, five cores, beside the yield and crossings runs). Its verdict read SIGNOFF FAIL
+only because the rail_same_memory row, met in that run, was still on the pending list; the row was then removed.
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0023 mV | 0.0211 mV (ff_hot) | settle |
+| hold_settling (settle.err_mv) | at most 0.8 mV | 0.0014 mV | 0.0264 mV (ff_hot) | settle |
 | offset_trimmed (offset.trimmed_mv) | at most 1.5 mV | | 0.656 mV (ff_hot sample 1) | offset, 20 samples |
 | offset_untrimmed, stretch (offset.untrimmed_mv) | at most 20 mV | | 3.48 mV (ff_hot sample 12) | offset, 20 samples |
-| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.851 mV (ff_cold sample 1) | cal, 2 samples |
+| cal_offset (cal.offset_mv), input running during calibration | at most 1.5 mV | | 0.779 mV (ff_cold sample 2) | cal, 2 samples |
 | cal_code_holds (cal.code_moves) | at most 0 | | 0 (every sample) | cal, 2 samples |
 | dc_gain (ol.gain_db) | at least 60 dB | 67.5 dB | 63.2 dB (ff_hot) | ol |
 | pm_differential (loop_dm.pm_deg) | at least 50 deg | 66.4 deg | 61.3 deg (ff_cold) | loop_dm |
 | pm_cm_first_stage (loop_cm1.pm_deg), worse of calibration and hold | at least 50 deg | 53.5 deg | 52.8 deg (ff_cold) | loop_cm1 |
 | pm_cm_output (loop_cm2.pm_deg), worse of calibration and hold | at least 50 deg | 55.3 deg | 54.5 deg (ff_cold) | loop_cm2 |
 | startup (startup.err_mv), reset held, clk low | at most 20 mV | 2.82 mV | 12.1 mV (ss_cold) | startup, whole macro |
-| output_cm (settle.vocm_err_mv) | at most 20 mV | 2.09 mV | 3.21 mV (ss_cold) | settle |
-| supply_current (function.idd_ua) | at most 1200 uA, tt | 433 uA | | function |
-| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 104.3 dB | | function |
+| output_cm (settle.vocm_err_mv) | at most 20 mV | 1.23 mV | 4.66 mV (ss_cold) | settle |
+| supply_current (function.idd_ua) | at most 1200 uA, tt | 434 uA | | function |
+| function_sfdr (function.sfdr_db) | at least 66 dB, tt | 103.5 dB | | function |
 | noise, stretch (noise.held_uv, an estimate) | at most 200 uV rms | 117 uV | 144 uV (ff_hot) | noise |
 | sfdr (model.sfdr_db), model with this corner's parameters | at least 66 dB | 113.4 dB | 103.7 dB (ss_hot) | model |
-| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0134 mV | 0.0216 mV (ss_hot) | model |
+| model_match (model.match_mv), 16 shared held samples | at most 0.5 mV | 0.0175 mV | 0.0321 mV (ff_hot) | model |
 | logic_bench (logic.failures), 11,337 checks on the model, Icarus | at most 0 | 0 | | logic |
 | logic_reset (logic.unknown_outputs), RTL in Icarus | at most 0 | 0 | | logic |
 | flow_slack (flow.worst_slack_ns), routed, slow and fast Liberty | at least 0 ns | 0.126 ns (fast, hold) | | flow |
@@ -79,24 +80,23 @@ read at the crossover. In the hold network the summing nodes float on Cs, the op
 right-half-plane pole, and the margin is 2 asin(dmin/2), where dmin is the closest approach of the return ratio to
 -1. The row takes the worse of the two.
 
-The project adds its own rows for what the design reviews found. The main ones are listed below, from the same CI
-run of commit 7ddf30a. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
-others simulate the macro with the extracted amplifier. rail_same_stress and rail_same_memory are not met and are
-on the pending list.
+The project adds its own rows for what the design reviews found. The main ones are listed below, from the same
+run of commit e60512b. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
+others simulate the macro with the extracted amplifier. rail_same_stress is not met and is on the pending list.
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
-| output_cm_mismatch (cm_hold.vocm_err_mv) | at most 20 mV | | 5.12 mV (ss_cold sample 9) | cm_hold, 20 samples at each corner |
+| output_cm_mismatch (cm_hold.vocm_err_mv) | at most 20 mV | | 8.08 mV (ff_hot sample 16) | cm_hold, 20 samples at each corner |
 | output_loop_gain (loop_cm2.cal_dc_db), at 10 Hz | at least 40 dB | 57.4 dB | 53.0 dB (ss_hot) | loop_cm2 |
-| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0074 mV | 0.0140 mV (ss_cold) | settle |
-| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0165, 0.0065 mV | settle, 10 samples at ss_cold |
-| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 108.1 dB (ss_cold) | function at ss_cold |
-| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 4.53 mV | 4.53 mV (tt) | hold_cm_step |
-| hold_cm_overshoot (hold_cm_step.overshoot_pct), final value 2.7 us after the step | at most 20 % | 16.8 % | 18.6 % (ss_cold) | hold_cm_step |
-| rail_stress (rail.vgt_peak_v), each input at 0 V and at vdd | at most 1.45 V | 1.28 V | 1.43 V (ff_hot) | rail |
-| rail_memory (rail.memory_mv), +0.4 V right after a rail sample | at most 0.8 mV | 0.0107 mV | 0.0472 mV (ss_hot) | rail |
-| rail_same_stress (rail_same.vgt_peak_v), both inputs at one rail, then inp at vdd with inn at 0.45 V | at most 1.45 V | 1.65 V | 1.85 V (ff_cold), unmet | rail_same |
-| rail_same_memory (rail_same.memory_mv), +0.4 V right after those samples | at most 0.8 mV | 1.42 mV | 2.65 mV (ff_cold), unmet | rail_same |
+| hold_memory (settle.memory_mv), +0.4 V after -0.4 V against after +0.4 V | at most 0.8 mV | 0.0067 mV | 0.0099 mV (ss_cold) | settle |
+| hold_memory_mismatch, hold_settling_mismatch | at most 0.8 mV | | 0.0121, 0.0090 mV | settle, 10 samples at ss_cold |
+| function_sfdr_low_supply (function.sfdr_db) | at least 66 dB | | 106.9 dB (ss_cold) | function at ss_cold |
+| hold_cm_error (hold_cm_step.cm_err60_mv) | at most 20 mV | 3.80 mV | 4.78 mV (ss_cold) | hold_cm_step |
+| hold_cm_overshoot (hold_cm_step.overshoot_pct), final value 2.7 us after the step | at most 20 % | 16.9 % | 18.6 % (ss_cold) | hold_cm_step |
+| rail_stress (rail.vgt_peak_v), each input at 0 V and at vdd | at most 1.45 V | 1.28 V | 1.42 V (ff_hot) | rail |
+| rail_memory (rail.memory_mv), +0.4 V right after a rail sample | at most 0.8 mV | 0.0098 mV | 0.0698 mV (ff_hot) | rail |
+| rail_same_stress (rail_same.vgt_peak_v), both inputs at one rail, then inp at vdd with inn at 0.45 V | at most 1.45 V | 1.57 V | 1.71 V (ff_cold), unmet | rail_same |
+| rail_same_memory (rail_same.memory_mv), +0.4 V right after those samples | at most 0.8 mV | 0.268 mV | 0.501 mV (ss_cold) | rail_same |
 | trim_supply_drift (offset_drift.supply_held_mv) | at most 1.5 mV | 0.947 mV | 0.947 mV (tt) | offset_drift |
 | cal_temperature_drift (offset_drift.held_mv) | at most 1.5 mV | 0.324 mV | 0.386 mV (ss_hot) | offset_drift |
 | startup_clock_high (startup.err_mv), clk following the supply | at most 20 mV | 2.82 mV | 12.1 mV (ss_cold) | startup, whole macro |
@@ -106,7 +106,7 @@ on the pending list.
 | trim_step (offset.step_mv) | 0.5 to 0.8 mV | 0.595 mV | 0.566 to 0.632 mV | offset |
 | cal_time (cal.done_us) | at most 28 us | 26.8 us | 26.8 us | cal |
 | switch_resistance (bootsw.ron_max_ohm) | at most 150 ohm | 17.5 ohm | 27.4 ohm (ss_hot) | bootsw |
-| phase_gap_min, phase_gap_max | 0.3 to 1.5 ns | 0.65 to 0.85 ns | 0.44 (ff_cold) to 1.35 ns (ss_hot) | phase |
+| phase_gap_min, phase_gap_max | 0.3 to 1.5 ns | 0.64 to 0.85 ns | 0.43 (ff_cold) to 1.35 ns (ss_hot) | phase |
 | comparator_offset (sigma) | at most 20 mV | 5.29 mV | | comp_offset, 20 samples at tt |
 
 The drawn amplifier has its own configuration, `signoff/dhv_amp.toml` (kind analog: zero DRC errors, LVS match,
@@ -134,7 +134,7 @@ The macro `dhv_sh` (in `spice/dhv_sh.spice`) has the following pins.
 |---|---|---|
 | inp, inn | input | Differential input, 0.6 V common mode, 0.8 Vppd full scale, driven through 200 ohm per side |
 | outp, outn | output | Held differential output into 1 pF per side, common mode at vocm. Valid from 60 ns after clk falls until clk rises. At the rising clk edge the outputs are shorted together, so the converter must take its sample before that edge. |
-| vocm | input | Output common mode (0.6 V), also the amplifier's input reset level. The trim divider draws 1.5 uA from it. |
+| vocm | input | Output common mode (0.6 V), also the amplifier's input reset level. The trim divider draws 1.5 uA from it. In track the outputs are tied to it, which takes about 6 uA on average at ff_hot, with switching peaks near 1 mA together with the park and summing-node switches. |
 | ib | input | Reference current of 10 uA, drawn out of this pin |
 | clk | input | 5 MHz, 50 % duty, high for track |
 | reset | input | Active high. Assertion is asynchronous, release is synchronised to clk inside the macro. While reset is held the summing nodes sit at vocm and the amplifier is shorted, whatever clk does. |
