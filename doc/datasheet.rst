@@ -179,9 +179,9 @@ rail_cm_windup      after such a sample the output common mode at the end of the
 phase_overstress    23 devices of the phase generator see up to 1.81 V, because its long-channel delay stages
                     overshoot the rails; a rebuild is on a branch, and its fast stages stop the simulator's
                     step control in a few mismatch runs, so it is not merged
-CI CPU time         201.0 CPU minutes (1769 s) against the aim of 200, in the clean-clone run of commit
-                    10187fd with nothing else on the machine; the model bench's transient has since been
-                    cut by about 5 CPU minutes (design notes 4.10)
+CI CPU time         201.0 CPU minutes (1769 s) in the clean-clone run of commit 10187fd with nothing else
+                    on the machine, and 209.8 (2218 s) in that of commit ae82bbf beside a two-core run,
+                    against the aim of 200
 ==================  ========================================================================================
 
 10 Layout

@@ -779,8 +779,12 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    common-mode path still moves the output common mode by about 2 uV after 2.75 us, so an earlier final read
    changes overshoot_pct (16.802 % read at 2.7 us against 16.815 % at tt) to save about 7 % of the steps. A
    maximum step of 5 ns in place of 2 ns cut the accepted steps at tt from 2,282 to 1,417, but moved cm_err60_mv
-   from 4.531 to 4.550 mV and overshoot_pct to 16.875 %, and 10 ns moved overshoot_pct to 16.917 %. No CI run
-   has been timed with the model bench's cut, so the aim stays on the pending list.
+   from 4.531 to 4.550 mV and overshoot_pct to 16.875 %, and 10 ns moved overshoot_pct to 16.917 %.
+
+   The clean-clone CI run of commit ae82bbf, with the model bench's cut and the output tie of 2.10, ended with rc 0
+   (dhavek SIGNOFF OPEN, 57 of 58 spec items, faults 4 of 4 in 163 s, dhv_amp SIGNOFF PASS) in 2218 s and 209.8
+   CPU minutes (1.1 more in the kernel). The crossings run of 6.8 used two of the eight cores throughout, so the
+   figure is not one of a run alone, and the aim stays on the pending list.
 
 5 Layout
 ========

@@ -47,9 +47,10 @@ every row of the specification and of the project, with its typical and worst va
 
 The table below gives the specification's rows. The typical column is the nominal tt run, and the worst column is
 the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row has them, its
-fixed-seed mismatch samples. Every figure is from a `signoff run signoff/dhavek.toml` of commit e60512b in the
-work tree (extracted amplifier, five cores, beside the yield and crossings runs). Its verdict read SIGNOFF FAIL
-only because the rail_same_memory row, met in that run, was still on the pending list; the row was then removed.
+fixed-seed mismatch samples. Every figure is from the `signoff run signoff/dhavek.toml` of `.ci/run` on a clean
+clone of commit ae82bbf (extracted amplifier, verdict SIGNOFF OPEN, 2218 s on 8 cores and 209.8 CPU minutes,
+beside a two-core crossings run). A signoff run of commit e60512b, with the same circuit and benches, gave the
+same 574 figures, and the datasheet's tables and curves were drawn from it.
 
 | row | limit | typical | worst (where) | bench |
 |---|---|---|---|---|
@@ -81,7 +82,7 @@ right-half-plane pole, and the margin is 2 asin(dmin/2), where dmin is the close
 -1. The row takes the worse of the two.
 
 The project adds its own rows for what the design reviews found. The main ones are listed below, from the same
-run of commit e60512b. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
+CI run of commit ae82bbf. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
 others simulate the macro with the extracted amplifier. rail_same_stress is not met and is on the pending list.
 
 | row | limit | typical | worst (where) | bench |
@@ -116,8 +117,8 @@ measurements of LU.b and of the wide-metal spacing rules (`make rules`) find no 
 
 ![hold amplifier layout](doc/plots/dhv_amp_layout.png)
 
-The held samples and their spectrum are plotted below, from the record of the function bench in the same CI run
-(tt, extracted amplifier). `make sim` redraws the plot from a new run. The datasheet's other curves (settling of a
+The held samples and their spectrum are plotted below, from the record of the function bench in the signoff
+run of commit e60512b (tt, extracted amplifier). `make sim` redraws the plot from a new run. The datasheet's other curves (settling of a
 full-scale step against the model, loop gains, offset before and after trim) come from the same run through
 `make datasheet`, and its supply and common-mode rejection from a `signoff sim` run of the rejection bench,
 which has no row and so does not run in CI.
