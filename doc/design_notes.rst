@@ -1156,6 +1156,23 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    a mean of 4.52 mV and a standard deviation of 1.78 mV over the 200 samples (before, on commit 573f0c1, 9.90 mV
    worst and 4.28 mV mean). The largest untrimmed offset was 4.67 mV (code -9, sample 104). No sample failed.
 
+6.8 Crossings with the output tie
+   `make crossings` was rerun on commit 1f44473 (the circuit of e60512b), `signoff run
+   signoff/crossings/dhavek-crossings.toml` on two cores beside other runs, 8246 s for the spec group. The rail_same
+   bench and its memory row were added to the configuration with the tie. The run ended SIGNOFF FAIL, with 27 of
+   28 rows met at all twelve crossings. rail_same_memory reads 2.76 mV at ss_passive_bcs against 0.8 mV, and 0.07
+   to 0.76 mV at the other eleven (0.755 mV at fs_hot_low, 0.706 mV at ff_hot_low). At ss_cold, which differs
+   only in its wcs passives, it reads 0.50 mV. The bcs rhigh shortens XRE1, which lets sinkg follow cmo2 down
+   during the collapsed hold, the same mechanism that the shorter XRE1 of 2.10 showed, so the case is listed with
+   rail_cm_windup (crossing_rail_same_memory in the pending list) and waits for the amplifier's own repair. It is
+   not mended here.
+
+   The closest of the rows that are met are rail_stress (1.435 V at ff_passive_wcs against 1.45 V), dc_gain (61.7
+   dB at ff_hot_low against 60 dB) and hold_cm_overshoot (18.75 % at sf_hot_high against 20 %). function_sfdr is
+   88.3 dB worst (sf_hot_high), startup 13.2 mV worst (fs_cold_low), output_cm 4.66 mV worst (ss_cold) and
+   hold_settling 0.035 mV worst (ff_passive_wcs). The phase rebuild's phase_stress row is not in this
+   configuration, since the rebuild is not on main.
+
 7 Logic flow
 ============
 
