@@ -176,6 +176,8 @@ rail_same_stress    1.71 V at ff_cold against 1.45 V with the input common mode 
                     reset switch was repaired on the way
 rail_cm_windup      after such a sample the output common mode at the end of the next hold is still 87 to
                     100 mV off vocm, though the held difference now meets rail_same_memory (0.50 mV)
+crossing memory     at ss_passive_bcs (make crossings) the memory after such a sample reads 2.76 mV against
+                    0.8 mV, by the same windup (crossing_rail_same_memory)
 phase_overstress    23 devices of the phase generator see up to 1.81 V, because its long-channel delay stages
                     overshoot the rails; a rebuild is on a branch, and its fast stages stop the simulator's
                     step control in a few mismatch runs, so it is not merged
