@@ -181,9 +181,8 @@ crossing memory     at ss_passive_bcs (make crossings) the memory after such a s
 phase_overstress    23 devices of the phase generator see up to 1.81 V, because its long-channel delay stages
                     overshoot the rails; a rebuild is on a branch, and its fast stages stop the simulator's
                     step control in a few mismatch runs, so it is not merged
-CI CPU time         201.0 CPU minutes (1769 s) in the clean-clone run of commit 10187fd with nothing else
-                    on the machine, and 209.8 (2218 s) in that of commit ae82bbf beside a two-core run,
-                    against the aim of 200
+CI CPU time         221.1 CPU minutes (1961 s) in the clean-clone run of commit beb26e5 with nothing else
+                    on the machine, against the aim of 200 (201.0 on commit 10187fd, before the output tie)
 ==================  ========================================================================================
 
 10 Layout

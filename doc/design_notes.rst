@@ -784,7 +784,11 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The clean-clone CI run of commit ae82bbf, with the model bench's cut and the output tie of 2.10, ended with rc 0
    (dhavek SIGNOFF OPEN, 57 of 58 spec items, faults 4 of 4 in 163 s, dhv_amp SIGNOFF PASS) in 2218 s and 209.8
    CPU minutes (1.1 more in the kernel). The crossings run of 6.8 used two of the eight cores throughout, so the
-   figure is not one of a run alone, and the aim stays on the pending list.
+   figure is not one of a run alone. The clean-clone CI run of commit beb26e5 (docs and pending text only after
+   ae82bbf), with nothing else on the machine, ended the same way (faults 4 of 4 in 185 s) in 1961 s and 221.1
+   CPU minutes (1.2 more in the kernel), against 201.0 for commit 10187fd before the tie. The per-bench times of
+   the two runs were not compared, so where the extra time goes is not known, and the aim stays on the pending
+   list.
 
 5 Layout
 ========
