@@ -508,6 +508,14 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    rail_same_stress moved from 1.854 to 1.705 V at ff_cold, since the outputs now reach vocm as soon as rst_o
    closes, while phi2 still joins them to the bottom plates.
 
+   With the first tie, cm_hold at ss_cold sample 20 stopped with "timestep too small" at 612 ns, as the summing-node
+   boost fired in track (the step-control stop of 2.9). The deck now reads the common mode from vectors after the
+   run in place of par() measures, which add behavioural sources to the matrix, and that run then finished (3.21
+   mV). This changes the matrix, not the step control, so it is no cure: it only moved the one stop, and the same
+   sample finished with four other perturbations as well (reltol 1e-4, a 1 ns maximum step, gmin 1e-13, a 1 pF
+   capacitor on ib), within 0.15 mV of each other. No run of the circuit as landed has stopped (cm_hold 100 of 100
+   in the CI runs of commits ae82bbf and beb26e5).
+
    rail_same_memory now reads 0.26 to 0.50 mV (0.50 mV at ss_cold), and every other row of the macro is met as
    before, in the `signoff run signoff/dhavek.toml` of commit e60512b (its verdict read FAIL only because the
    rail_same_memory row was still on the pending list, and the row has since been removed). The other figures
