@@ -522,7 +522,9 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    come from `signoff sim` of rail_same, startup, phase and refsw at the five corners on the work trees between
    commits 7dae0e9 and e60512b, of cm_hold at the five corners with 20 samples on the trees of commits df84a78 and
    128c86a (the second with the phase rebuild of 2.9, so its samples are other draws), and from scratch copies
-   of those run folders.
+   of those run folders. Every run named in this section simulates the macro with the amplifier's capacitance
+   extraction and the other cells from their schematics, except the shorter-XRE1 runs, which used the amplifier's
+   schematic.
 
 3 Calibration logic
 ===================
@@ -1161,7 +1163,8 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
 
 6.7 Yield with the output tie
    `make yield` was rerun on the circuit of commit e60512b (the reset cell of 2.8 and the output tie of 2.10),
-   `signoff run yield/dhavek-yield.toml` on three cores beside other runs, 4442 s. It ended SIGNOFF PASS. All 200
+   `signoff run yield/dhavek-yield.toml` on three cores beside other runs, 4442 s, with the amplifier's capacitance
+   extraction and the other cells from their schematics. It ended SIGNOFF PASS. All 200
    samples met hold settling, hold memory, trimmed offset and output common mode together (yield 1.0 and
    yield_with_output_cm 1.0). The worst figures were 0.0171 mV of settling error (sample 95), 0.0139 mV of hold
    memory (sample 31), 0.633 mV of trimmed offset (sample 86) and 9.75 mV of output common mode (sample 16), with
@@ -1170,7 +1173,8 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
 
 6.8 Crossings with the output tie
    `make crossings` was rerun on commit 1f44473 (the circuit of e60512b), `signoff run
-   signoff/crossings/dhavek-crossings.toml` on two cores beside other runs, 8246 s for the spec group. The rail_same
+   signoff/crossings/dhavek-crossings.toml` on two cores beside other runs, 8246 s for the spec group, with
+   the amplifier's capacitance extraction and the other cells from their schematics. The rail_same
    bench and its memory row were added to the configuration with the tie. The run ended SIGNOFF FAIL, with 27 of
    28 rows met at all twelve crossings. rail_same_memory reads 2.76 mV at ss_passive_bcs against 0.8 mV, and 0.07
    to 0.76 mV at the other eleven (0.755 mV at fs_hot_low, 0.706 mV at ff_hot_low). At ss_cold, which differs
