@@ -159,24 +159,38 @@ proc row {chan kind nets devices} {
 # Both plates leave on the side facing the rows (dir +1 up, -1 down) and end in
 # a via4 onto a metal4 spine. Via4 keeps 0.81 um from the MIM (MIM.i), and the
 # top plate's TopVia1 keeps 1.17 um from the MIM contact.
+# An empty xbottom leaves the bottom plate to a metal5 strap.
 proc mim {inst side x y dir top xtop bottom xbottom} {
     dev $inst cap_cmim $x $y w $side l $side
-    set edge [expr {$y + $dir * ($side / 2.0 + 0.6)}]
+    set ends [list [mim_top $side $y $dir $xtop]]
+    if {$xbottom ne ""} { lappend ends [mim_bottom $side $y $dir $xbottom] }
+    return $ends
+}
+
+proc mim_edge {side y dir} { expr {$y + $dir * ($side / 2.0 + 0.6)} }
+
+proc mim_top {side y dir xtop {via4 1}} {
+    set edge [mim_edge $side $y $dir]
     seg m6 2.0 $xtop [expr {$y + $dir * ($side / 2.0 - 2.0)}] $xtop [expr {$edge + $dir * 2.4}]
     seg m5 1.0 $xtop [expr {$edge + $dir * 1.6}] $xtop [expr {$edge + $dir * 2.8}]
     cut via5 $xtop [expr {$edge + $dir * 1.6}] 0.62
-    cut via4 $xtop [expr {$edge + $dir * 2.8}]
+    if {$via4} { cut via4 $xtop [expr {$edge + $dir * 2.8}] }
+    expr {$edge + $dir * 2.8}
+}
+
+proc mim_bottom {side y dir xbottom} {
+    set edge [mim_edge $side $y $dir]
     seg m5 1.0 $xbottom [expr {$edge - $dir * 0.5}] $xbottom [expr {$edge + $dir * 1.2}]
     cut via4 $xbottom [expr {$edge + $dir * 1.2}]
-    list [expr {$edge + $dir * 2.8}] [expr {$edge + $dir * 1.2}]
+    expr {$edge + $dir * 1.2}
 }
 
 # ---- rhigh resistors ----------------------------------------------------------------------
 # A resistor is drawn as an even number of strips in series, so that both ends
 # reach the channel above.
-proc meander {inst w l strips x y first last} {
+proc meander {inst w l strips x y first last {type rhigh}} {
     for {set i 1} {$i <= $strips} {incr i} {
-        dev $inst$i rhigh [expr {$x + ($i - 1) * ($w + 1.2)}] $y w $w l $l guard 0 bar 0
+        dev $inst$i $type [expr {$x + ($i - 1) * ($w + 1.2)}] $y w $w l $l guard 0 bar 0
     }
     for {set i 1} {$i < $strips} {incr i} {
         set end [expr {$i % 2 ? "R2" : "R1"}]
@@ -293,10 +307,12 @@ set resL 25.0
 set yb $ycursor
 set yc [expr {$yb + 1.4 + $resL / 2.0}]
 set yt [expr {2 * $yc - $yb}]
-channel RES [expr {$yt + 0.9}] {outp outn avg sinkg ref8 da vdd cmo2}
+channel RES [expr {$yt + 0.9}] {outp outn avg sinkg ref8 da vdd cmo2 a1 a2 zm1 zm2}
 set x [meander XRA1 1   $resL 6 -12.1 $yc outp avg]
 meander XRA2 1   $resL 6 $x $yc avg outn
 meander XRE1 0.5 23.75 8 16.0 $yc sinkg ref8
+meander XRZ1 1   1.8  2 -27.5 $yc a1 zm1 rppd
+meander XRZ2 1   1.8  2 -21.5 $yc a2 zm2 rppd
 lappend rings n $yb $yt
 set ycursor [expr {$top(RES) + 0.9}]
 
@@ -307,14 +323,30 @@ lassign [mim XCD  11.5  -8.15 $smallY -1 da    -11.15 vdd  -5.15] daY vddY
 lassign [mim XCE1 14.1   6.85 $smallY -1 sinkg   3.85 cmo2  9.85] sinkgY cmo2Y
 lassign [mim XCA2 14.0  23.1  $smallY -1 avg    26.1  outn  20.1] avg2Y outn2Y
 
+# Miller branch capacitors above them, bottom plates strapped to XCA1 and XCA2
+set branchY [expr {$smallY + 26.0}]
+lassign [mim XCM1 25.8 -14.5 $branchY -1 zm1 -15.0 outp {}] zm1Y
+lassign [mim XCM2 25.8  14.5 $branchY -1 zm2  15.0 outn {}] zm2Y
+foreach x {-22.0 22.0} {
+    seg m5 2.0 $x [expr {[mim_edge 14.0 $smallY 1] - 0.5}] $x [expr {[mim_edge 25.8 $branchY -1] + 0.5}]
+}
+
+# output capacitor on top, strapped to both branch capacitors
+# Its top-plate strip keeps 1.64 um from the TopMetal1 of XCM1 (TM1.b).
+set acrossY [expr {$branchY + 32.0}]
+dev XCL cap_cmim 0.0 $acrossY w 25.8 l 25.8
+set strapEnd [expr {[mim_edge 25.8 $branchY 1] - 0.5}]
+seg m5 1.0 -3.5 [mim_top 25.8 $acrossY -1 -3.5 0] -3.5 $strapEnd
+seg m5 2.0  8.0 [expr {[mim_edge 25.8 $acrossY -1] + 0.5}] 8.0 $strapEnd
+
 # ---- spines -----------------------------------------------------------------------------
 spine c1    -18.0 $c1Y PAIR
 spine c2     18.0 $c2Y PAIR
 spine outp  -10.0 $outpY SINK LOAD RES
 spine outn   10.0 $outnY SINK LOAD RES
 spine tail    0.0 SINK PAIR
-spine a1     -6.0 PAIR LOAD SENSE
-spine a2      6.0 PAIR LOAD SENSE
+spine a1     -6.0 PAIR LOAD SENSE RES
+spine a2      6.0 PAIR LOAD SENSE RES
 spine vcas   26.0 PAIR CMP BIAS
 spine vbp   -26.0 LOAD CMP BIAS
 spine vr1    24.0 LOAD SENSE BIAS
@@ -341,6 +373,8 @@ spine da    -11.15 $daY RES
 spine vdd    -5.15 $vddY RES
 spine sinkg   3.85 $sinkgY RES
 spine cmo2   9.85 $cmo2Y RES
+spine zm1  -15.0 $zm1Y RES
+spine zm2   15.0 $zm2Y RES
 
 # ---- supply rings and straps ---------------------------------------------------------------
 set railL [expr {$XL - 0.9}]
