@@ -241,6 +241,100 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    output_cm_mismatch reads at most 6.71 mV (ss_cold sample 10), the overshoot 16.3 to 18.6 % and pm_cm_output
    54.5 to 56.1 deg.
 
+1.14 Held noise read on an amplifier that was off
+   The noise bench biased the floating summing nodes through 1 Tohm, against rshunt's 1 Tohm to ground, so they
+   sat near vocm/2 and the operating point had the input pair off and both outputs at ground. Its 117 uV at tt
+   came from an amplifier that was not running, and nothing in the deck checked the operating point. The bench
+   now builds the hold network of the loop benches (Cs, the closed phi2 switches with their boost held, the wire
+   loads and 1 pF per output), biases the summing nodes through noiseless 1 Gohm with the slow servo on the
+   output difference, and prints no figure unless the output and first-stage common modes are within 50 mV of
+   vocm and vr1 and the output difference within 10 mV. On the circuit of commit 6981c55 it then read the figures
+   below (`signoff sim`, extracted amplifier, hold .noise and held noise with kT/C, uV rms).
+
+   =======  =====  =====
+   corner   hold   held
+   =======  =====  =====
+   tt       359.1  370.7
+   ss_cold  314.3  323.7
+   ss_hot   400.0  412.6
+   ff_cold  331.4  342.2
+   ff_hot   416.9  431.4
+   =======  =====  =====
+
+   Over 80 % of the noise power at tt lay between 50 and 200 MHz, where the density rose from about 16 to about
+   30 nV/rtHz. The differential loop gain in hold flattened at -3 to -6 dB from 70 to 170 MHz and crossed
+   -180 deg near 150 MHz, where the return ratio came within 0.42 of -1. The cascode compensation has an inner
+   loop through Cc, the cascode source and the second stage. The pole at the cascode source, gm of XM3 over Cc
+   (about 70 MHz), lies far below that loop's crossover, so the loop rings near 150 MHz. Above the crossover the
+   pair's current also reaches the output through Cc directly, so the loop gain stays near gm1 / (2 pi f CL)
+   instead of falling away. With each group of devices made noiseless in turn (a copy of the kit's MOS parameters
+   with zero thermal and flicker coefficients, scratch runs on the schematic at tt), the noise power split as
+   XMK1 and XMK2 22 %, cascodes 18 %, pair 14 %, XML1 and XML2 12 %, second stage and sinks 21 %, trim DAC 11 %
+   and the rest 2 %. The PMOS loads carry the kit's thermal-noise factor of 1.85.
+
+   A 1 pF capacitor (XCM1, XCM2) in series with 1 kohm of rppd (XRZ1, XRZ2) now runs from each output to its
+   first-stage node. This Miller branch has no pole at the cascode source, so it damps the inner loop, and the
+   resistor, above 1/gm of XM5 (about 0.6 kohm at tt and 0.7 kohm at ff_hot), keeps its zero in the left
+   half-plane. A 1 pF capacitor across the outputs (XCL) narrows the band in which the second stage's noise
+   reaches the output and leaves the common-mode loops alone. Its bottom plate adds about 3 fF to outn against outp in the extraction.
+   The figures before and after, on the extracted amplifier, are given in the following table (nominal
+   `signoff sim` runs of commit 6981c55 and of commit 7829b50, ranges over the five corners).
+
+   ==========================  ==============  ==============
+   figure                      before          after
+   ==========================  ==============  ==============
+   noise.held_uv (uV rms)      323.7 - 431.4   147.0 - 213.8
+   loop_dm.pm_deg (deg)        61.3 - 69.8     61.4 - 65.6
+   loop_dm.ugf_mhz             35.2 - 73.1     15.9 - 31.2
+   loop_cm1.pm_deg (deg)       52.8 - 54.6     57.7 - 58.5
+   loop_cm2.pm_deg (deg)       54.5 - 56.1     55.4 - 56.3
+   settle.err_mv               0.0012 - 0.026  0.0020 - 0.035
+   hold_cm_step.overshoot_pct  16.7 - 18.6     14.3 - 19.9
+   hold_cm_step.cm_err60_mv    1.9 - 4.8       0.35 - 6.8
+   rail_same.vgt_peak_v (V)    1.41 - 1.71     1.38 - 1.67
+   rail_same.cm_after_same_mv  87 - 100        73 - 86
+   rail_same.memory_mv         0.26 - 0.50     0.07 - 0.48
+   ==========================  ==============  ==============
+
+   The held noise now meets 200 uV at tt (174.6), ss_cold (147.0) and ff_cold (162.8) and misses it at ss_hot
+   (204.7) and ff_hot (213.8). Split as before on the schematic at tt, the hold noise power is now pair 23 %, XMK1
+   and XMK2 22 %, XML1 and XML2 11 %, second stage and sinks 25 %, cascodes 5 %, trim DAC 5 % and the rest 9 %,
+   mostly the resistors. The Miller branch halves the slew rate (the model bench fits 22 V/us at tt against
+   50 V/us), so the held value 60 ns into hold still carries a step-dependent settling error of up to 0.04 mV at
+   tt and 0.1 mV at ss_cold, far inside hold_settling but seen by function_sfdr as a third harmonic (82.3 dB at tt
+   and 73.4 dB at ss_cold, against 103.5 and 106.9 dB before and 66 dB required). Read 80 ns into hold, the same
+   record at tt gives 103.3 dB. Against the held noise, which fell by half, the harmonic costs little: the
+   signal-to-noise ratio of a 0.8 Vppd sine rose from 56.3 to 62.4 dB at ff_hot. The overshoot after the vocm step is 19.85 % at ss_hot against 20 %, because the
+   Miller branch loads the output common mode as well. The crossing case ss_passive_bcs of rail_same_memory reads
+   1.56 mV (`signoff sim` of the crossings configuration on the same tree), against 2.76 mV before.
+
+   Three designs were simulated, the last of them the one above. The first two used ideal resistors and
+   capacitors added to copies of the schematic or of the extracted netlist, in scratch copies of the benches'
+   run folders, and a 2 V step through 0.1 pF onto each summing node (about 0.2 V at each output) stood in for
+   the settle deck where noted.
+
+   * A series RC between a1 and a2 (2 to 8 kohm with 0.5 to 4 pF), which damps the differential mode alone.
+     The best held noise at tt was 267 uV (4 kohm, 2 pF), and that resistor gave a fifth of it. The doublet that
+     it forms near the crossover slowed the step (0.94 mV 60 ns into hold at ss_hot), and a smaller capacitor
+     left 285 uV or more.
+   * A larger Miller branch with more load: 1.7 pF and 500 ohm, the cascode capacitors cut to 0.5 pF and 1 pF
+     across the outputs. It read 163, 197 and 194.5 uV at tt, ss_hot and ff_hot, but hold_cm_step overshot by
+     21.3 % at ss_cold and 21.9 % at ss_hot on the extracted netlist. The same branch with 1 to 2 pF from each
+     output to ground read 18 to 21 % on the schematic, which runs about 6 points below the extracted amplifier
+     there, and rail_same_memory rose to 0.81 mV at ss_hot. Branches of 2 to 2.2 pF without the cascode
+     capacitors, with 1 to 2 pF of load, gave 189 to 201 uV at the hot corners on the schematic, settled within
+     0.08 to 0.64 mV at ss_hot and overshot by up to 20.9 %.
+   * The branch kept, 1 pF with 1 kohm, and 1 pF across the outputs: 204.7 and 213.8 uV at the hot corners.
+     On the extracted netlist with ideal additions, 0.9 pF would buy about 0.3 points of overshoot for 2 to 3 %
+     more noise, and 1.5 pF across the outputs 2 % less noise for a settle error of 0.48 to 0.67 mV at ss_hot.
+
+   Lower noise would need a larger first stage with larger capacitors to keep the bandwidth. With the tail,
+   pair, cascodes, loads and capacitors doubled (scratch, schematic) the held noise was 159, 194 and 191 uV at tt,
+   ss_hot and ff_hot, but the first-stage common mode moved by 20.7 mV at ff_hot, and the trim DAC and both
+   common-mode loops would need resizing, so it was not taken further. The loads cannot be made quieter at the
+   same current, because at ff_hot XML1 has 0.36 V across it against a saturation voltage of 0.27 V. The stretch
+   row is listed as unmet after these three attempts.
+
 2 Switches, phases and comparator
 =================================
 
@@ -800,6 +894,35 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    the two runs were not compared, so where the extra time goes is not known, and the aim stays on the pending
    list.
 
+4.11 Differential margin read at the crossover only
+   The README and the datasheet said that every loop margin in the hold network is 2 asin(dmin/2) and that each
+   row takes the worse of its two readings. loop_cm1 and loop_cm2 do read both, but loop_dm reads the
+   differential row at the crossover alone, so its 66.4 deg at tt looked like a well-damped loop while its return
+   ratio came within 0.42 of -1 near 150 MHz (1.14). The documents now say which reading each row takes.
+
+4.12 CI time with the Miller branch
+   The clean-clone CI run of commit 7829b50, with nothing else on the machine, ended with rc 0 (dhavek SIGNOFF
+   OPEN, dhv_amp SIGNOFF PASS) in 2799 s and 304.9 CPU minutes (1.7 more in the kernel), against 221.1 for commit
+   beb26e5. From the times of its run folders, cal took 106 minutes (15 runs of 424 s, against 69 minutes in the
+   run of 6847b25), function 31, settle 21, the two settle faults 27 and startup 15. Copies of five of its run
+   folders were run again with the amplifier of commit 6981c55 in place of the new one, on the same machine and
+   at the same time as their new twins, with ngspice's own counts. The Newton iterations are listed in the
+   following table.
+
+   ==========================  ===============  ===============
+   deck                        before           after
+   ==========================  ===============  ===============
+   cal, tt                     110,924          110,412
+   settle, tt                  22,528           22,586
+   function, tt                245,289          246,668
+   startup, ss_cold, 100 us    15,560           16,381
+   cm_hold, ss_cold sample 1   6,620            6,738
+   ==========================  ===============  ===============
+
+   The cal deck took 332 s before and 343 s after in that pair of runs. The new amplifier adds four rppd strips and
+   three capacitors and no transistor, and the decks do -0.5 to +5.3 % more Newton iterations than before, so the
+   circuit accounts for a few percent of the rise and the machine for the rest. The aim stays on the pending list.
+
 5 Layout
 ========
 
@@ -857,6 +980,17 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    find no violation. A first draw with XME1 and XME2 at 0.25 um length failed M2.b (16 spacings of 0.115 um
    between the gate and drain rises), since this row style needs fingers of at least 0.44 um length. The
    circuit was changed to 0.5 um, which also gave the better margins (1.13).
+
+5.5 Hold amplifier with the Miller branch
+   The branch capacitors XCM1 and XCM2 (25.8 um square) sit above the four small capacitors, and their bottom
+   plates are strapped in Metal5 to those of XCA1 and XCA2, which are on outp and outn. XCL (25.8 um square) sits on
+   top and is strapped to both in Metal5, its top plate to XCM1 and its bottom plate to XCM2. The top plates of
+   XCM1 and XCM2 come down on Metal4 spines between the small capacitors to the resistor channel, where XRZ1 and
+   XRZ2 are drawn as two rppd strips of 1 x 1.8 um each, left of the averager resistors, and the a1 and a2 spines
+   were extended up to that channel. XCL's TopMetal1 tab first came 1.4 um from XCM1's TopMetal1 (TM1.b asks
+   1.64 um) and was moved up by 1 um. The cell is 64.4 x 270.2 um (17,399 um2 in `signoff run signoff/dhv_amp.toml`
+   on commit 7829b50), DRC and LVS clean. Magic's own report lists nine MIM.e spacings, one ring around each
+   capacitor as in 5.2.
 
 6 Runs outside CI
 =================

@@ -123,6 +123,10 @@ the same cases as the findings above.
 |                                           | first hold after it. The refsw, settle, phase and cal benches cover   |
 |                                           | it.                                                                   |
 +-------------------------------------------+-----------------------------------------------------------------------+
+| Miller branch, 1 pF and 1 kohm, from each | Noise bench read an idle amplifier. In hold the loop rang near 150    |
+| output to a1, a2, and 1 pF across the     | MHz. noise, loop_dm, hold_cm_step (design notes 1.14)                 |
+| outputs                                   |                                                                       |
++-------------------------------------------+-----------------------------------------------------------------------+
 
 5 Faults at the low supply edge
 ===============================
