@@ -185,7 +185,7 @@ proc mim_bottom {side y dir xbottom} {
     expr {$edge + $dir * 1.2}
 }
 
-# ---- rhigh resistors ----------------------------------------------------------------------
+# ---- poly resistors -----------------------------------------------------------------------
 # A resistor is drawn as an even number of strips in series, so that both ends
 # reach the channel above.
 proc meander {inst w l strips x y first last {type rhigh}} {
