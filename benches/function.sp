@@ -14,9 +14,9 @@ rinn    sinn  inn 200
 vstart  starts 0 pwl(0 0 1000n 0 1000.5n {vdd})
 rstart  starts cal_start 50
 
-* reltol 1e-3 as in the cal deck: the run takes about half the time, and the
-* SFDR read 105.4 dB at tt against 103.5 dB at 1e-4, both the simulator's own
-* floor (design notes 4.6 and 4.7)
+* reltol 1e-3 as in the cal deck: the run takes about half the time. The SFDR
+* it reads is the simulator's floor at that tolerance, not the circuit's
+* (design notes 4.7 and 4.13)
 .option reltol=1e-3
 
 .control

@@ -106,10 +106,10 @@ hold network. Read as 2 asin(dmin/2) it is below 50 deg (37.7 to 40.5 deg over t
 above the crossover. rail_same_stress is not met, and the noise stretch row is met at tt and at the cold corners
 only (sections 6 and 9).
 
-The Miller branch halves the slew rate against compensation through the cascode sources alone (22 V/us at tt in
-the model bench), so the held value of a near-Nyquist sine read 60 ns into hold still carries a small settling
-error that depends on the step. function_sfdr reads 82.3 dB at tt and 73.4 dB at ss_cold against 66 dB, limited
-by the third harmonic, and 103 dB at tt when the same record is read 80 ns into hold.
+function_sfdr reads 82.3 dB at tt and 73.4 dB at ss_cold against 66 dB. At 60 ns these figures are the function
+bench's floor at reltol 1e-3, because the settle bench puts the settling error of a full-scale step under 0.04 mV
+at every corner (0.0352 mV at worst, ss_hot), where a -73 dBc harmonic would need about 0.09 mV (design notes
+4.13).
 
 5 Model
 =======
@@ -143,6 +143,8 @@ code, runs the transistors at that code on one warm-up, five fitting and sixteen
 the model on the same sequence and on a coherent 4096-sample record of a 0.8 Vppd sine at 2039/4096 of the clock.
 model.match_mv is the largest difference of the sixteen shared held values, and model.sfdr_db the SFDR of the
 record. The parameters found at each corner in the CI run of commit 7829b50 are listed in the following table.
+The Miller branch of the hold amplifier halves the slew rate against compensation through the cascode sources
+alone (SLEW 21.86 V/us at tt, against 50.4 V/us without it in the signoff run of commit e60512b).
 
 .. include:: model_parameters.rst
 

@@ -276,9 +276,9 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    first-stage node. This Miller branch has no pole at the cascode source, so it damps the inner loop, and the
    resistor, above 1/gm of XM5 (about 0.6 kohm at tt and 0.7 kohm at ff_hot), keeps its zero in the left
    half-plane. A 1 pF capacitor across the outputs (XCL) narrows the band in which the second stage's noise
-   reaches the output and leaves the common-mode loops alone. Its bottom plate adds about 3 fF to outn against outp in the extraction.
-   The figures before and after, on the extracted amplifier, are given in the following table (nominal
-   `signoff sim` runs of commit 6981c55 and of commit 7829b50, ranges over the five corners).
+   reaches the output and leaves the common-mode loops alone. Its bottom plate adds about 3 fF to outn against
+   outp in the extraction. The figures before and after, on the extracted amplifier, are given in the following
+   table (nominal `signoff sim` runs of commit 6981c55 and of commit 7829b50, ranges over the five corners).
 
    ==========================  ==============  ==============
    figure                      before          after
@@ -299,14 +299,14 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The held noise now meets 200 uV at tt (174.6), ss_cold (147.0) and ff_cold (162.8) and misses it at ss_hot
    (204.7) and ff_hot (213.8). Split as before on the schematic at tt, the hold noise power is now pair 23 %, XMK1
    and XMK2 22 %, XML1 and XML2 11 %, second stage and sinks 25 %, cascodes 5 %, trim DAC 5 % and the rest 9 %,
-   mostly the resistors. The Miller branch halves the slew rate (the model bench fits 22 V/us at tt against
-   50 V/us), so the held value 60 ns into hold still carries a step-dependent settling error of up to 0.04 mV at
-   tt and 0.1 mV at ss_cold, far inside hold_settling but seen by function_sfdr as a third harmonic (82.3 dB at tt
-   and 73.4 dB at ss_cold, against 103.5 and 106.9 dB before and 66 dB required). Read 80 ns into hold, the same
-   record at tt gives 103.3 dB. Against the held noise, which fell by half, the harmonic costs little: the
-   signal-to-noise ratio of a 0.8 Vppd sine rose from 56.3 to 62.4 dB at ff_hot. The overshoot after the vocm step is 19.85 % at ss_hot against 20 %, because the
-   Miller branch loads the output common mode as well. The crossing case ss_passive_bcs of rail_same_memory reads
-   1.56 mV (`signoff sim` of the crossings configuration on the same tree), against 2.76 mV before.
+   mostly the resistors. With the held noise halved, the signal-to-noise ratio of a 0.8 Vppd sine rose from 56.3
+   to 62.4 dB at ff_hot. The Miller branch halves the slew rate (the model bench fits 21.86 V/us at tt against
+   50.4 V/us), but a full-scale step still settles to within 0.0352 mV 60 ns into hold at every corner (settle,
+   worst at ss_hot). function_sfdr reads 82.3 dB at tt and 73.4 dB at ss_cold (103.5 and 106.9 dB before, 66 dB
+   required). These are the function bench's floor at reltol 1e-3, not a harmonic of the circuit (4.13). The
+   overshoot after the vocm step is 19.85 % at ss_hot against 20 %, because the Miller branch loads the output
+   common mode as well. The crossing case ss_passive_bcs of rail_same_memory reads 1.56 mV (`signoff sim` of the
+   crossings configuration on the same tree), against 2.76 mV before.
 
    Three designs were simulated, the last of them the one above. The first two used ideal resistors and
    capacitors added to copies of the schematic or of the extracted netlist, in scratch copies of the benches'
@@ -922,6 +922,40 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    The cal deck took 332 s before and 343 s after in that pair of runs. The new amplifier adds four rppd strips and
    three capacitors and no transistor, and the decks do -0.5 to +5.3 % more Newton iterations than before, so the
    circuit accounts for a few percent of the rise and the machine for the rest. The aim stays on the pending list.
+
+4.13 Integration error read as a third harmonic
+   With the Miller branch of 1.14, function_sfdr fell from 103.5 to 82.3 dB at tt and from 106.9 to 73.4 dB at
+   ss_cold (CI run of commit 7829b50), and the same tt record read 80 ns into hold gave 103.3 dB. Note 1.14, the
+   README and the datasheet first put this down to the halved slew rate: a settling error that depends on the
+   step, left 60 ns into hold and seen as a third harmonic. That was wrong. A later scratch run of the whole macro
+   with the extracted amplifier of commit 7829b50 at tt (the sine of function.sp through 200 ohm per side, 1 pF
+   per output, 64 held samples after 8 warm-up samples, read a fixed time after each falling clk edge) gave the
+   SFDR in the first two rows of the table below. The last two rows are copies of function.sp on commit 753e18c
+   (the same circuit) with reltol 1e-4 and no largest step on the tran line, so that its 0.5 ns print step is the
+   largest step, run with the run decks of `signoff sim` (53.5 minutes each, one thread) and read by
+   benches/held_spectrum.py at each delay.
+
+   ===============================================  ========  ========  ========  ========
+   run                                              60 ns     70 ns     80 ns     95 ns
+   ===============================================  ========  ========  ========  ========
+   scratch, tt, reltol 1e-4, step by truncation     92.6 dB   92.0 dB   91.8 dB   91.7 dB
+   scratch, tt, reltol 1e-3, 5 ns largest step      82.6 dB   90.1 dB   106.5 dB  100.9 dB
+   function.sp, tt, reltol 1e-4, 0.5 ns step        103.0 dB  109.8 dB  108.6 dB  102.5 dB
+   function.sp, ss_cold, reltol 1e-4, 0.5 ns step   95.8 dB   98.6 dB   101.8 dB  106.8 dB
+   ===============================================  ========  ========  ========  ========
+
+   The circuit is the same in every row, so the harmonic at 60 ns is the integration error of function.sp at
+   reltol 1e-3 with its 5 ns largest step, the simulator's floor of 4.7, lower on this amplifier than before. In
+   the function.sp runs at reltol 1e-4 the third harmonic (bin 29 of the 64-sample record) reads -109.0 dBc at tt
+   and -112.8 dBc at ss_cold 60 ns into hold, and the largest spur is bin 2. The scratch run at reltol 1e-4 read
+   95.0 dB at ss_hot 60 ns into hold. The settle bench bounds any step-dependent error as well: a full-scale step
+   settles to within 0.0352 mV 60 ns into hold at every corner (worst at ss_hot), and a third harmonic at
+   -73 dBc of the 0.4 V differential amplitude would need about 0.09 mV.
+
+   The documents now give the function_sfdr figures as the bench's floor at reltol 1e-3. function.sp keeps that
+   tolerance, which halves its run. The floor leaves 7.4 dB to the limit at ss_cold, so if it falls further the
+   deck's tolerance, not the circuit, is to be tightened first. ss_hot, ff_cold and ff_hot were not run with
+   function.sp at reltol 1e-4.
 
 5 Layout
 ========

@@ -127,6 +127,10 @@ the same cases as the findings above.
 | output to a1, a2, and 1 pF across the     | MHz. noise, loop_dm, hold_cm_step (design notes 1.14)                 |
 | outputs                                   |                                                                       |
 +-------------------------------------------+-----------------------------------------------------------------------+
+| function_sfdr's fall with the Miller      | First read as a slew-limited harmonic. At reltol 1e-4 the deck        |
+| branch is the bench's floor               | reads 103.0 dB (tt) and 95.8 dB (ss_cold); settle bounds the step     |
+|                                           | error at 0.035 mV (design notes 4.13)                                 |
++-------------------------------------------+-----------------------------------------------------------------------+
 
 5 Faults at the low supply edge
 ===============================

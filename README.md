@@ -84,9 +84,10 @@ hold network. Read as 2 asin(dmin/2) it is below 50 deg (37.7 to 40.5 deg over t
 0.69 at 35 to 67 MHz, from the loop_dm records of the same run), because its return ratio passes close to -1
 above the crossover.
 
-The held noise is over 200 uV at ss_hot (204.7 uV) and ff_hot (213.8 uV). The Miller branch that damps the hold
-loop also halves the slew rate (22 V/us at tt in the model bench), so a near-Nyquist sine held 60 ns into hold
-carries a third harmonic at -82 dBc at tt and -73 dBc at ss_cold, against the 66 dB of function_sfdr.
+The held noise is over 200 uV at ss_hot (204.7 uV) and ff_hot (213.8 uV). function_sfdr reads 82.3 dB at tt and
+73.4 dB at ss_cold against 66 dB. At 60 ns these figures are the function bench's floor at reltol 1e-3, because
+the settle bench puts the settling error of a full-scale step under 0.04 mV at every corner (0.035 mV at worst,
+ss_hot), where a -73 dBc harmonic would need about 0.09 mV.
 
 The project adds its own rows for what the design reviews found. The main ones are listed below, from the same
 CI run of commit 7829b50. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
