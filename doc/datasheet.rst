@@ -108,8 +108,8 @@ only (sections 6 and 9).
 
 function_sfdr reads 82.3 dB at tt and 73.4 dB at ss_cold against 66 dB. At 60 ns these figures are the function
 bench's floor at reltol 1e-3, because the settle bench puts the settling error of a full-scale step under 0.04 mV
-at every corner (0.0352 mV at worst, ss_hot), where a -73 dBc harmonic would need about 0.09 mV (design notes
-4.13).
+at every corner (0.0352 mV at worst, ss_hot), where a -73 dBc harmonic would need about 0.09 mV (CI run of
+commit 7829b50, macro with the extracted amplifier; design notes 4.13).
 
 5 Model
 =======
@@ -144,7 +144,8 @@ the model on the same sequence and on a coherent 4096-sample record of a 0.8 Vpp
 model.match_mv is the largest difference of the sixteen shared held values, and model.sfdr_db the SFDR of the
 record. The parameters found at each corner in the CI run of commit 7829b50 are listed in the following table.
 The Miller branch of the hold amplifier halves the slew rate against compensation through the cascode sources
-alone (SLEW 21.86 V/us at tt, against 50.4 V/us without it in the signoff run of commit e60512b).
+alone (SLEW 21.86 V/us at tt, against 50.4 V/us without it in the signoff run of commit e60512b; both fitted to
+the extracted amplifier's transient).
 
 .. include:: model_parameters.rst
 

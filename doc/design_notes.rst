@@ -301,9 +301,8 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    and XMK2 22 %, XML1 and XML2 11 %, second stage and sinks 25 %, cascodes 5 %, trim DAC 5 % and the rest 9 %,
    mostly the resistors. With the held noise halved, the signal-to-noise ratio of a 0.8 Vppd sine rose from 56.3
    to 62.4 dB at ff_hot. The Miller branch halves the slew rate (the model bench fits 21.86 V/us at tt against
-   50.4 V/us), but a full-scale step still settles to within 0.0352 mV 60 ns into hold at every corner (settle,
-   worst at ss_hot). function_sfdr reads 82.3 dB at tt and 73.4 dB at ss_cold (103.5 and 106.9 dB before, 66 dB
-   required). These are the function bench's floor at reltol 1e-3, not a harmonic of the circuit (4.13). The
+   50.4 V/us). function_sfdr reads 82.3 dB at tt and 73.4 dB at ss_cold (103.5 and 106.9 dB before, 66 dB
+   required), the function bench's floor at reltol 1e-3 and not a harmonic of the circuit (4.13). The
    overshoot after the vocm step is 19.85 % at ss_hot against 20 %, because the Miller branch loads the output
    common mode as well. The crossing case ss_passive_bcs of rail_same_memory reads 1.56 mV (`signoff sim` of the
    crossings configuration on the same tree), against 2.76 mV before.
@@ -926,14 +925,14 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
 4.13 Integration error read as a third harmonic
    With the Miller branch of 1.14, function_sfdr fell from 103.5 to 82.3 dB at tt and from 106.9 to 73.4 dB at
    ss_cold (CI run of commit 7829b50), and the same tt record read 80 ns into hold gave 103.3 dB. Note 1.14, the
-   README and the datasheet first put this down to the halved slew rate: a settling error that depends on the
-   step, left 60 ns into hold and seen as a third harmonic. That was wrong. A later scratch run of the whole macro
-   with the extracted amplifier of commit 7829b50 at tt (the sine of function.sp through 200 ohm per side, 1 pF
-   per output, 64 held samples after 8 warm-up samples, read a fixed time after each falling clk edge) gave the
-   SFDR in the first two rows of the table below. The last two rows are copies of function.sp on commit 753e18c
-   (the same circuit) with reltol 1e-4 and no largest step on the tran line, so that its 0.5 ns print step is the
-   largest step, run with the run decks of `signoff sim` (53.5 minutes each, one thread) and read by
-   benches/held_spectrum.py at each delay.
+   README and the datasheet first put this down to the halved slew rate: a settling error that depends on the step,
+   left 60 ns into hold and seen as a third harmonic. That was wrong. A later scratch run of the whole macro with the
+   extracted amplifier of commit 7829b50 at tt (the sine of function.sp through 200 ohm per side, 1 pF per output, 64
+   held samples after 8 warm-up samples, read a fixed time after each falling clk edge) gave the SFDR in the first
+   two rows of the table below. The last two rows are copies of function.sp on commit 753e18c (the same circuit,
+   macro with the extracted amplifier) with reltol 1e-4 and no largest step on the tran line, so that its 0.5 ns
+   print step is the largest step, run with the run decks of `signoff sim` (53.5 minutes each, one thread) and read
+   by benches/held_spectrum.py at each delay.
 
    ===============================================  ========  ========  ========  ========
    run                                              60 ns     70 ns     80 ns     95 ns
@@ -944,13 +943,13 @@ committed. A figure after a fix comes from the CI run of commit 44df161 unless t
    function.sp, ss_cold, reltol 1e-4, 0.5 ns step   95.8 dB   98.6 dB   101.8 dB  106.8 dB
    ===============================================  ========  ========  ========  ========
 
-   The circuit is the same in every row, so the harmonic at 60 ns is the integration error of function.sp at
-   reltol 1e-3 with its 5 ns largest step, the simulator's floor of 4.7, lower on this amplifier than before. In
-   the function.sp runs at reltol 1e-4 the third harmonic (bin 29 of the 64-sample record) reads -109.0 dBc at tt
-   and -112.8 dBc at ss_cold 60 ns into hold, and the largest spur is bin 2. The scratch run at reltol 1e-4 read
-   95.0 dB at ss_hot 60 ns into hold. The settle bench bounds any step-dependent error as well: a full-scale step
-   settles to within 0.0352 mV 60 ns into hold at every corner (worst at ss_hot), and a third harmonic at
-   -73 dBc of the 0.4 V differential amplitude would need about 0.09 mV.
+   The circuit is the same in every row, so the harmonic at 60 ns is the integration error of function.sp at reltol
+   1e-3 with its 5 ns largest step, the simulator's floor of 4.7, lower on this amplifier than before. In the
+   function.sp runs at reltol 1e-4 the third harmonic (bin 29 of the 64-sample record) reads -109.0 dBc at tt and
+   -112.8 dBc at ss_cold 60 ns into hold, and the largest spur is bin 2. The scratch run at reltol 1e-4 read 95.0 dB
+   at ss_hot 60 ns into hold. The settle bench bounds any step-dependent error as well: a full-scale step settles to
+   within 0.0352 mV 60 ns into hold at every corner (worst at ss_hot, CI run of commit 7829b50), and a third harmonic
+   at -73 dBc of the 0.4 V differential amplitude would need about 0.09 mV.
 
    The documents now give the function_sfdr figures as the bench's floor at reltol 1e-3. function.sp keeps that
    tolerance, which halves its run. The floor leaves 7.4 dB to the limit at ss_cold, so if it falls further the

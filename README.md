@@ -87,7 +87,8 @@ above the crossover.
 The held noise is over 200 uV at ss_hot (204.7 uV) and ff_hot (213.8 uV). function_sfdr reads 82.3 dB at tt and
 73.4 dB at ss_cold against 66 dB. At 60 ns these figures are the function bench's floor at reltol 1e-3, because
 the settle bench puts the settling error of a full-scale step under 0.04 mV at every corner (0.035 mV at worst,
-ss_hot), where a -73 dBc harmonic would need about 0.09 mV.
+ss_hot), where a -73 dBc harmonic would need about 0.09 mV. These figures come from the CI run of commit 7829b50,
+macro with the extracted amplifier.
 
 The project adds its own rows for what the design reviews found. The main ones are listed below, from the same
 CI run of commit 7829b50. The refsw, bootsw, phase and comp_offset rows simulate those cells' schematics alone; the
